@@ -1,0 +1,31 @@
+* floating rail at fast 25% and 95% and low 95% duty
+.include $ROOT/netlist/ostler_gate.spice
+.include $ROOT/bench/rig.spice
+.include $ROOT/bench/tank.spice
+.param range_fast=1 fc={1e6+3e6*range_fast} period={1/fc} rload={400-300*range_fast}
+.param duty=0.5 tdin=5n
+.save v(pwm) v(sw) v(xdut.bst)
+.control
+set num_threads=1
+foreach case 1 2 3
+  if $case = 3
+    alterparam range_fast=0
+    alterparam duty=0.95
+  else
+    alterparam range_fast=1
+    alterparam duty=0.25
+    if $case = 2
+      alterparam duty=0.95
+    end
+  end
+  reset
+  if $case = 3
+    tran 0.5n 3u
+  else
+    tran 0.5n 1.5u
+  end
+  write rail_{$case}.raw
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+* supplies through 1 nH and 0.1 ohm
+vpvdd pvdd_src 0 pwl(0 {vdd*supply_init} {tramp} {vdd})
+lpvdd pvdd_src pvdd_l 1n
+rpvdd pvdd_l pvdd 0.1
+vvddh vddh_src 0 pwl(0 {vdd*supply_init} {tramp} {vdd})
+lvddh vddh_src vddh_l 1n
+rvddh vddh_l vddh 0.1
+vvddl vddl_src 0 pwl(0 {vddl*supply_init} {tramp} {vddl})
+lvddl vddl_src vddl_l 1n
+rvddl vddl_l vddl 0.1
+
+* inputs from 50 ohm with 200 ps edges
+vpwm pwm_src 0 pulse(0 {vddl} {tdin} 200p 200p {duty*period-200p} {period})
+rpwm pwm_src pwm 50
+ven en_src 0 pwl(0 {vddl*en_init} {ten} {vddl*en_init} {ten+200p} {vddl*en_final})
+ren en_src en 50
+vrange range_src 0 {vddl*range_fast}
+rrange range_src range 50
+vtrim0 trim0_src 0 {vddl*(code-2*floor(code/2))}
+rtrim0 trim0_src trim0 50
+vtrim1 trim1_src 0 {vddl*(floor(code/2)-2*floor(code/4))}
+rtrim1 trim1_src trim1 50
+vtrim2 trim2_src 0 {vddl*floor(code/4)}
+rtrim2 trim2_src trim2 50
+
+xdut pwm en range trim0 trim1 trim2 sw pvdd vddh vddl 0 ostler_gate
+
+* defaults: supplies on, enabled from the start
+.param supply_init=1 tramp=1n en_init=1 en_final=1 ten=1 code=4

@@ -1,0 +1,20 @@
+* series LC tuned to the carrier, loaded Q of 20, into rload
+vsense sw sw_meter 0
+sload sw_meter tank_in load_on 0 load_switch
+vload_on load_on 0 pwl(0 0 10p 1)
+ltank tank_in tank_mid {20*rload/(2*pi*fc)}
+ctank tank_mid tank_out {1/(2*pi*fc*20*rload)}
+rtank tank_out 0 {rload}
+.model load_switch sw vt=0.5 vh=0 ron=1m roff=1e12
+
+* steady-state preset at t = 0: the tank current flows through a source across the
+* inductor while the load is still disconnected, and hands over to the switch node
+ipreset tank_mid tank_in pwl(0 {tank_i0} 10p 0)
+.ic v(tank_mid)={tank_vc0} v(xdut.bst)={rail_init}
+
+* fundamental of the switch node, centred on tcentre
+.param swing={2*vdd/pi*sin(pi*duty)}
+.param tcentre={tdin+delay_guess+duty*period/2}
+.param tank_i0={swing/rload*cos(2*pi*fc*tcentre)}
+.param tank_vc0={duty*vdd-20*swing*sin(2*pi*fc*tcentre)}
+.param rail_init=4.2 delay_guess=10n pi=3.141592653589793

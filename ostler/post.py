@@ -1,0 +1,240 @@
+"""Post script of the whole-circuit benches: reads the raw files of one run and prints figures.
+
+Usage: python3 -m ostler.post BENCH [FOLDER]
+The supply comes from SIGNOFF_VDD and SIGNOFF_VDDL, which the sign-off tool sets.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import measure, raw
+
+
+class PostError(Exception):
+    pass
+
+
+FAST = {"period": 250e-9, "fast": True, "settle": 0.75e-6}
+LOW = {"period": 1e-6, "fast": False, "settle": 1e-6}
+
+
+def supply(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise PostError(f"SIGNOFF_{name} is not set")
+    try:
+        return float(value)
+    except ValueError as error:
+        raise PostError(f"SIGNOFF_{name} is not a number: {value!r}") from error
+
+
+def load(folder, name):
+    path = os.path.join(folder, name)
+    if not os.path.exists(path):
+        raise PostError(f"{path} is missing")
+    return raw.read(path)
+
+
+def need(data, name):
+    if name not in data:
+        raise PostError(f"vector {name} is missing")
+    return data[name]
+
+
+def gates(data, fast):
+    """Gate-source voltages of the active segments: high side, low side."""
+    sw = need(data, "sw")
+    high = [need(data, "xdut.xps.hg0") - sw]
+    low = [need(data, "xdut.lg0")]
+    if fast:
+        high.append(need(data, "xdut.xps.hg1") - sw)
+        low.append(need(data, "xdut.xps.lg1"))
+    return high, low
+
+
+def power_figures(data, vdd, vddl, period, settle):
+    time = data["time"]
+    rails = [(vdd, need(data, "i(vpvdd)")), (vdd, need(data, "i(vvddh)")), (vddl, need(data, "i(vvddl)"))]
+    percent, p_sw, p_in = measure.efficiency(time, need(data, "sw"), need(data, "i(vsense)"),
+                                             rails, period, settle)
+    driver = measure.supply_power(time, rails[1:], period, settle)
+    return percent, p_sw, p_in, driver
+
+
+def bench_fast(folder, vdd, vddl):
+    data = load(folder, "fast.raw")
+    percent, p_sw, p_in, driver = power_figures(data, vdd, vddl, FAST["period"], 1.5e-6)
+    low, high = measure.rail(data["time"], need(data, "xdut.bst"), need(data, "sw"), FAST["period"], 1.5e-6)
+    print(f"efficiency_pct = {percent:.4g}")
+    print(f"driver_loss_mw = {driver * 1e3:.4g}")
+    print(f"switch_node_power_mw = {p_sw * 1e3:.4g}")
+    print(f"input_power_mw = {p_in * 1e3:.4g}")
+    print(f"rail_min_v = {low:.4g}")
+    print(f"rail_max_v = {high:.4g}")
+    print(f"rail_droop_v = {measure.droop(data['time'], need(data, 'xdut.bst'), need(data, 'sw'), vdd, 1.5e-6):.4g}")
+
+
+def bench_low(folder, vdd, vddl):
+    data = load(folder, "low.raw")
+    percent, p_sw, p_in, driver = power_figures(data, vdd, vddl, LOW["period"], 3e-6)
+    print(f"efficiency_pct = {percent:.4g}")
+    print(f"driver_loss_mw = {driver * 1e3:.4g}")
+    print(f"switch_node_power_mw = {p_sw * 1e3:.4g}")
+    print(f"input_power_mw = {p_in * 1e3:.4g}")
+
+
+def operating_runs(folder, pattern, cases, vdd):
+    """Bad cycles and rail extremes over a set of preset runs."""
+    bad_total, ok_falls, lowest, highest = 0, 0, np.inf, -np.inf
+    for name, setting in cases:
+        data = load(folder, pattern.format(name))
+        time = data["time"]
+        settle = setting["settle"]
+        bad, periods = measure.bad_cycles(time, need(data, "pwm"), need(data, "sw"), vdd, settle)
+        low, high = measure.rail(time, need(data, "xdut.bst"), need(data, "sw"), setting["period"], settle)
+        falls = measure.crossings(time, need(data, "xdut.ok"), 0.5 * vdd, -1)
+        falls = int(np.sum(falls > settle))
+        print(f"run {name}: {bad} bad of {periods} periods, rail {low:.3f} to {high:.3f} V, "
+              f"OK fell {falls} times")
+        bad_total += bad
+        ok_falls += falls
+        lowest, highest = min(lowest, low), max(highest, high)
+    return bad_total, ok_falls, lowest, highest
+
+
+FUNCTION_CASES = [(f"{fast}_{duty}", FAST if fast else LOW)
+                  for fast in (1, 0) for duty in ("0.05", "0.25", "0.5", "0.75", "0.95")]
+RAIL_CASES = [("1", FAST), ("2", FAST), ("3", LOW)]
+
+
+def bench_function(folder, vdd, vddl):
+    bad, falls, low, high = operating_runs(folder, "function_{}.raw", FUNCTION_CASES, vdd)
+    print(f"bad_cycles = {bad}")
+    print(f"ok_falls = {falls}")
+    print(f"rail_min_v = {low:.4g}")
+    print(f"rail_max_v = {high:.4g}")
+
+
+def bench_rail(folder, vdd, vddl):
+    lowest, highest = np.inf, -np.inf
+    for name, setting in RAIL_CASES:
+        data = load(folder, f"rail_{name}.raw")
+        low, high = measure.rail(data["time"], need(data, "xdut.bst"), need(data, "sw"),
+                                 setting["period"], setting["settle"] - 0.25e-6)
+        print(f"run {name}: rail {low:.3f} to {high:.3f} V")
+        lowest, highest = min(lowest, low), max(highest, high)
+    print(f"rail_min_v = {lowest:.4g}")
+    print(f"rail_max_v = {highest:.4g}")
+
+
+def rail_rise_time(time, rail, start, fraction=0.9):
+    """Time from start until the rail last crosses fraction of its final value."""
+    final = rail[-1]
+    if final < 1.0:
+        raise PostError(f"the rail ends at {final:.3g} V")
+    below = np.nonzero(rail < fraction * final)[0]
+    if not len(below):
+        return 0.0
+    last = below[-1]
+    if last + 1 >= len(time):
+        raise PostError("the rail is below 90% of its final value at the end")
+    return max(time[last + 1] - start, 0.0)
+
+
+def bench_startup(folder, vdd, vddl):
+    worst = 0.0
+    for charged in ("0", "1"):
+        data = load(folder, f"startup_{charged}.raw")
+        time = data["time"]
+        rail = need(data, "xdut.bst") - need(data, "sw")
+        enable = measure.crossings(time, need(data, "en"), 0.5 * vddl, +1)
+        if not len(enable):
+            raise PostError("EN never rises")
+        t90 = rail_rise_time(time, rail, enable[0])
+        overlap = both_on_time(time, data)
+        print(f"run {charged}: rail at 90% after {t90 * 1e6:.3f} us, "
+              f"both segment-0 gates on for {overlap * 1e9:.3f} ns, "
+              f"peak PVDD current {-need(data, 'i(vpvdd)').min() * 1e3:.1f} mA")
+        worst = max(worst, t90)
+    print(f"rail_t90_us = {worst * 1e6:.4g}")
+
+
+def both_on_time(time, data):
+    sw = need(data, "sw")
+    both = ((need(data, "xdut.xps.hg0") - sw) > 0.5) & (need(data, "xdut.lg0") > 0.5)
+    steps = np.diff(time)
+    return float(np.sum(steps[both[:-1]]))
+
+
+def bench_poweron(folder, vdd, vddl):
+    worst = 0.0
+    for ramp in ("1u", "20u"):
+        data = load(folder, f"poweron_{ramp}.raw")
+        time = data["time"]
+        settle = follow_time(time, need(data, "pwm"), need(data, "sw"), vdd, FAST["period"])
+        print(f"ramp {ramp}: switch node follows the input after {settle * 1e6:.3f} us")
+        worst = max(worst, settle)
+    print(f"settle_us = {worst * 1e6:.4g}")
+
+
+def follow_time(time, v_in, v_sw, vdd, period, last=8):
+    """Start of the first period from which every period is good to the end (at least last)."""
+    edges = measure.crossings(time, v_in, 0.5 * (v_in.max() + v_in.min()), +1)
+    if len(edges) < last + 1:
+        raise PostError("too few input periods")
+    good_from = None
+    for k in range(len(edges) - 1, -1, -1):
+        start = edges[k]
+        try:
+            bad, count = measure.bad_cycles(time, v_in, v_sw, vdd, start - 1e-12)
+        except measure.MeasureError:
+            continue
+        if bad == 0 and count >= 1:
+            good_from = start
+        else:
+            break
+    if good_from is None or len(edges[edges >= good_from]) < last + 1:
+        raise PostError(f"the switch node does not follow the input for {last} periods at the end")
+    return good_from
+
+
+def bench_spread(folder, vdd, vddl):
+    data = load(folder, "spread.raw")
+    time = data["time"]
+    high, low = gates(data, True)
+    pwm = need(data, "pwm")
+    rising = measure.dead_times(time, pwm, low, high, +1, 0.25e-6)
+    falling = measure.dead_times(time, pwm, high, low, -1, 0.25e-6)
+    print(f"deadtime_rise_ns = {min(rising) * 1e9:.4g}")
+    print(f"deadtime_fall_ns = {min(falling) * 1e9:.4g}")
+    print(f"deadtime_min_ns = {min(rising + falling) * 1e9:.4g}")
+
+
+BENCHES = {
+    "fast": bench_fast,
+    "low": bench_low,
+    "function": bench_function,
+    "rail": bench_rail,
+    "startup": bench_startup,
+    "poweron": bench_poweron,
+    "spread": bench_spread,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m ostler.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[1]](folder, supply("VDD"), supply("VDDL"))
+    except (PostError, measure.MeasureError, raw.RawError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

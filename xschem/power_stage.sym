@@ -1,0 +1,48 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -20 120 -20 {}
+L 4 -120 120 120 120 {}
+L 4 -120 -20 -120 120 {}
+L 4 120 -20 120 120 {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=HIN0 dir=in}
+L 4 -140 0 -120 0 {}
+T {HIN0} -115 -6 0 0 0.2 0.2 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=HIN1 dir=in}
+L 4 -140 20 -120 20 {}
+T {HIN1} -115 14 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=LIN0 dir=in}
+L 4 -140 40 -120 40 {}
+T {LIN0} -115 34 0 0 0.2 0.2 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=LIN1 dir=in}
+L 4 -140 60 -120 60 {}
+T {LIN1} -115 54 0 0 0.2 0.2 {}
+B 5 -142.5 77.5 -137.5 82.5 {name=PG dir=in}
+L 4 -140 80 -120 80 {}
+T {PG} -115 74 0 0 0.2 0.2 {}
+B 5 137.5 -2.5 142.5 2.5 {name=BST dir=inout}
+L 4 120 0 140 0 {}
+T {BST} 115 -6 0 1 0.2 0.2 {}
+B 5 137.5 17.5 142.5 22.5 {name=SW dir=inout}
+L 4 120 20 140 20 {}
+T {SW} 115 14 0 1 0.2 0.2 {}
+B 5 137.5 37.5 142.5 42.5 {name=LG0 dir=out}
+L 4 120 40 140 40 {}
+T {LG0} 115 34 0 1 0.2 0.2 {}
+B 5 137.5 57.5 142.5 62.5 {name=PVDD dir=inout}
+L 4 120 60 140 60 {}
+T {PVDD} 115 54 0 1 0.2 0.2 {}
+B 5 137.5 77.5 142.5 82.5 {name=VDDH dir=inout}
+L 4 120 80 140 80 {}
+T {VDDH} 115 74 0 1 0.2 0.2 {}
+B 5 137.5 97.5 142.5 102.5 {name=VSS dir=inout}
+L 4 120 100 140 100 {}
+T {VSS} 115 94 0 1 0.2 0.2 {}
+T {@symname} -50 -40 0 0 0.3 0.3 {}
+T {@name} 125 -40 0 0 0.2 0.2 {}
