@@ -15,7 +15,7 @@ foreach fast 1 0
     if $fast = 1
       tran 0.5n 2u
     else
-      tran 0.5n 4u
+      tran 0.5n 3.2u
     end
     write function_{$fast}_{$duty}.raw
     destroy all

@@ -12,9 +12,9 @@ foreach ramp 1u 20u
   alterparam tramp=$ramp
   reset
   if $ramp = 1u
-    tran 0.5n 8u
+    tran 0.5n 6u
   else
-    tran 0.5n 28u
+    tran 0.5n 25u
   end
   write poweron_{$ramp}.raw
   destroy all

@@ -23,3 +23,60 @@ Code-dependent ramp load
 
 Uneven steps
    Dead time goes as the inverse of the starving current, so a small always-on leg made the top steps 0.5 to 0.8 ns. An always-on leg of eight units (10 uA each, plus 4, 2 and 1 trim units and one fast-range unit) keeps the largest step at 0.34 ns at tt.
+
+Retuned low-side delay
+   The low-side delay of the non-overlap generator was first matched to a 3 ns floating path, but the floating path of hs_driver takes 1.3 ns rising and 1.5 ns falling. The two transitions then differed by 1.0 ns (2.12 and 3.13 ns at code 4). The two delay capacitors CD1 and CD2 went from 5.5 to 4.8 um square, which gives 2.46 and 2.83 ns (spread bench at tt, before the trim).
+
+hs_driver and power_stage
+-------------------------
+
+PG clamp draining CBOOT
+   The first clamp from PG to BST used diode-connected pfets with their wells at their own sources. Their drain junctions conducted whenever BST rose above PG with SW high, which took about 19 pC from CBOOT every period. The clamp is now a stack of diode-connected nfets with their bodies at VSS.
+
+Crowbar current in the supply detector
+   The first floating supply detector, a diode-connected pfet against a weak pull-down, left its output near mid-rail, and the inverter reading it drew 55 uA from CBOOT. A mirror-based current comparator with a full-swing output replaced it and draws about 1.3 uA.
+
+Supply detector valid too early
+   A detector with positive feedback came up valid at about 1.2 V of rail, because its feedback pull-down starts off at power-up. It was dropped in favour of the current comparator.
+
+PG too far above BST
+   With a 7 pF pump capacitor (a lift of 0.94 VDDH), PG reached 5.5 V above BST, because PG starts each LON at VDDH after a high phase rather than at BST. The capacitor was cut to 2 pF (0.75 VDDH), and the bootstrap switch widened from 300 to 400 um to keep it under 10 ohm.
+
+Long devices without a model
+   nfet_g5v0d10v5 and pfet_g5v0d10v5 with L above 20 um fail with "could not find a valid modelname". Long devices are drawn as series stacks of L = 20 um.
+
+Gate edges too fast
+   Last stages with pfets twice the width of the nfets gave 0.4 ns gate edges, about 6 V/ns on SW and ringing. Equal widths give 0.8 to 0.9 ns.
+
+uvlo
+----
+
+Bandgap stuck at the top
+   A pmos-input amplifier could not drive the pmos mirror gates near VDDH - 1.3 V. An nmos second stage into a diode-connected pmos master now sets the mirror, so the amplifier output sits near 1 V.
+
+Current with EN low
+   The enable pull-up on the mirror gates back-drove the amplifier's input pair and drew 127 uA with EN low. EN low now grounds the second-stage gate. A second path of 236 uA ran through a comparator input pair because its outputs were pulled high with EN low; both comparator stages are now pulled low instead.
+
+Comparator outputs at half swing
+   The first comparators' outputs only reached the tail node, about 2.5 V, and left the next inverter half on at about 150 uA each. An nmos common-source second stage with a pmos current load gives a full swing.
+
+Start-up dither
+   Pulling the mirror gates down let the bandgap start and collapse repeatedly for 3 us while the compensation node lagged. Start-up current is now injected into the second-stage gate.
+
+STOP tripped low
+   Speed-up capacitors across a 500 kohm divider, with the floating taps coupled to the SW edges, left a 0.1 V tap error that decayed over about 130 ns, and STOP tripped at 3.80 V. The capacitors were removed and the divider is 100 kohm.
+
+Crowbar current on slow edges
+   The timer and comparator-output inverters drew about 200 uA on slow edges. They use long channels now.
+
+STOP high at the start of every LON
+   The divider carries no current while LON is low, so the STOP tap rose toward BST and the comparator started every LON from "above". STOP stayed high for the first 14 ns, so at 95% duty the pump never ran. The tap clamp is now a cascode with its gate at VDDH followed by a switch on LON, and the comparator input is held at VSS while LON is low, so every recharge starts from "below".
+
+Slow STOP
+   Starting from a true "below", the comparator's input pairs sit in moderate inversion and deliver about 1 uA near the threshold, so STOP takes 7 ns at 0.2 V/ns and 25 ns at 0.17 V above the threshold. Narrower inputs and a lighter second stage brought it from 45 ns to 25 ns. A comparator that ends a recharge within 0.05 V is out of reach within the 100 uA budget; regulation across cycles is the intended fix.
+
+Supply current while switching
+   The JG gate of the blanking logic drew crowbar current from the slow blanking ramp. Its input devices are now 1 um wide and 4 um long, which cut the VDDH current with LON switching from 145 to 77 uA.
+
+Current from the p-well junction model
+   In the low range the high side delivered 1.6 mA more than reached the load, and the efficiency read 76%. The kit's pw2dn diode model, placed from the isolated p-well (SW) to the deep n-well (BST), drove current into SW although its own junction current read picoamperes, so the switch node did not obey Kirchhoff's current law in the operating point. That junction is always reverse biased across CBOOT, so it is now kept as its estimated capacitance only. The ps2dn junction from the deep n-well to the substrate stays a diode.

@@ -144,7 +144,7 @@ def rail_rise_time(time, rail, start, fraction=0.9):
 
 
 def bench_startup(folder, vdd, vddl):
-    worst = 0.0
+    worst, overlap_worst = 0.0, 0.0
     for charged in ("0", "1"):
         data = load(folder, f"startup_{charged}.raw")
         time = data["time"]
@@ -158,7 +158,9 @@ def bench_startup(folder, vdd, vddl):
               f"both segment-0 gates on for {overlap * 1e9:.3f} ns, "
               f"peak PVDD current {-need(data, 'i(vpvdd)').min() * 1e3:.1f} mA")
         worst = max(worst, t90)
+        overlap_worst = max(overlap_worst, overlap)
     print(f"rail_t90_us = {worst * 1e6:.4g}")
+    print(f"overlap_ns = {overlap_worst * 1e9:.4g}")
 
 
 def both_on_time(time, data):

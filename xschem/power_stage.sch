@@ -192,10 +192,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1520 0 0 {name=CD model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 240 1490 0 1 {name=l81 lab=PVDD}
 C {lab_pin.sym} 240 1550 0 1 {name=l82 lab=VSS}
 T {31 pF PVDD decoupling} 260 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 480 1520 0 0 {name=DPW model=model__parasitic__diode_pw2dn area=3000 perim=240 spiceprefix=X}
+C {capa.sym} 480 1520 0 0 {name=CDPW m=1 value=0.3p}
 C {lab_pin.sym} 480 1490 0 1 {name=l83 lab=BST}
 C {lab_pin.sym} 480 1550 0 1 {name=l84 lab=SW}
-T {isolated p-well to deep n-well} 500 1560 0 0 0.2 0.2 {}
+T {p-well to deep n-well junction, estimate. the kit pw2dn diode model pushes current into SW in ngspice, and this junction always sits reverse biased across CBOOT, so only its capacitance is kept} 500 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 720 1520 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=3500 perim=260 spiceprefix=X}
 C {lab_pin.sym} 720 1490 0 1 {name=l85 lab=BST}
 C {lab_pin.sym} 720 1550 0 1 {name=l86 lab=VSS}

@@ -50,10 +50,20 @@ meas tran vref_at_bgood find v(vref) when v(bgood)=2.5 rise=1
 let rail = v(bst) - v(sw)
 meas tran ivddh_lon avg i(vsup) from=4u to=28u
 meas tran ibst_lon avg i(vrail) from=4u to=28u
-meas tran stop_blank trig v(lon) val=2.5 rise=1 targ v(stop) val=2.5 fall=1
 
-* STOP is high for the first 15 ns of every pulse while the divider settles, so the
-* threshold is taken from the first pulse that ends with STOP high.
+* stop at the rise of lon, worst case over the slow ramp
+let stop_at_lon_rise = 0
+let pulse = 1
+while pulse <= 96
+  let tsample = 4.005e-6 + (pulse - 1) * 250e-9 + 0.5e-9
+  meas tran stop_edge find v(stop) at=$&tsample
+  if stop_edge > stop_at_lon_rise
+    let stop_at_lon_rise = stop_edge
+  end
+  let pulse = pulse + 1
+end
+
+* threshold from the first pulse that ends with STOP high
 let pulse = 0
 let found = -1
 while pulse < 96
@@ -69,8 +79,8 @@ if found < 0
   echo "error: STOP never rose on the ramp"
   quit 1
 end
-let tstart = 4.005e-6 + found * 250e-9 + 15e-9
-let tend = tstart + 85e-9
+let tstart = 4.005e-6 + found * 250e-9
+let tend = tstart + 100e-9
 let t_stop = -1
 meas tran t_stop when v(stop)=2.5 rise=1 from=$&tstart to=$&tend
 if t_stop < 0
@@ -87,8 +97,12 @@ meas tran ok_min_up min v(ok) from=t_okrise to=28u
 * fast ramp, 0.2 V/ns from 4.0 V, 35 ns into the last pulse
 let thr = stop_threshold
 meas tran t_cross when rail=$&thr rise=1 from=54.0u
-meas tran t_stopfast when v(stop)=2.5 rise=1 from=54.03u
-let stop_delay = t_stopfast - t_cross
+let t_stopfast = -1
+meas tran t_stopfast when v(stop)=2.5 rise=1 from=54.03u to=54.11u
+let stop_delay = -1
+if t_stopfast > 0
+  let stop_delay = t_stopfast - t_cross
+end
 
 * bst at 10.5 V, sw at 5.8 V, lon low
 meas tran bst_v avg v(bst) from=55u to=55.5u
@@ -116,8 +130,7 @@ let ibst_lon_ua = -ibst_lon * 1e6
 echo "ibst_lon_ua = $&ibst_lon_ua"
 let ien_low_na = -ien_low * 1e9
 echo "ien_low_na = $&ien_low_na"
-let stop_blank_ns = stop_blank * 1e9
-echo "stop_blank_ns = $&stop_blank_ns"
+echo "stop_at_lon_rise_v = $&stop_at_lon_rise"
 echo "stop_threshold_v = $&stop_threshold"
 echo "ok_rise_v = $&ok_rise"
 echo "ok_fall_v = $&ok_fall"

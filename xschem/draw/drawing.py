@@ -96,12 +96,12 @@ class Sch:
         if note:
             self.text(x + 20, y + 40, note)
 
-    def wire(self, name, net, ref, value):
+    def wire(self, name, net, ref, value, note="wire load estimate"):
         x, y = self.place()
         self.out.append("C {capa.sym} %d %d 0 0 {name=%s m=1 value=%s}" % (x, y, name, value))
         self.lab(x, y - 30, net)
         self.lab(x, y + 30, ref)
-        self.text(x + 20, y + 40, "wire load estimate")
+        self.text(x + 20, y + 40, note)
 
     # gates
     def inv(self, tag, a, y, vp, vn, wn, wp, L=0.5, note=None):

@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sheet import Sheet, symbol, target
-P = dict(wt=16.0, wu=1, lu=2, base=8.0, rng=1, cy=5.8, cd=5.5, wd=0.5)
+P = dict(wt=16.0, wu=1, lu=2, base=8.0, rng=1, cy=5.8, cd=4.8, wd=0.5)
 for a in sys.argv[1:]:
     k, v = a.split('='); P[k] = float(v)
 s = Sheet()

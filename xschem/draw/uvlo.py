@@ -24,12 +24,13 @@ def inv(name, a, y, wn=1, wp=2, note='logic gate, near minimum size', ln=0.5, lp
     nmos('MNV' + name, y, a, 'VSS', w=wn, l=ln, note=note)
     pmos('MPV' + name, y, a, 'VDDH', w=wp, l=lp, note=note)
 
-def nand(name, ins, y, wn=2, wp=2, note='logic gate, series nmos doubled'):
+def nand(name, ins, y, wn=2, wp=2, note='logic gate, series nmos doubled', lengths=None):
     node = y
     for k, a in enumerate(ins):
         nxt = 'VSS' if k == len(ins) - 1 else f'{name.lower()}_{k}'
-        nmos(f'MNA{name}{k}', node, a, nxt, w=wn, note=note)
-        pmos(f'MPA{name}{k}', y, a, 'VDDH', w=wp, note=note)
+        length = lengths[k] if lengths else 0.5
+        nmos(f'MNA{name}{k}', node, a, nxt, w=wn, l=length, note=note)
+        pmos(f'MPA{name}{k}', y, a, 'VDDH', w=wp, l=length, note=note)
         node = nxt
 
 # enable
@@ -93,10 +94,10 @@ nand('BG', ['TMD', 'EN'], 'BGOODB')
 inv('BG', 'BGOODB', 'BGOOD', wn=2, wp=4, note='drives nonoverlap and hs_driver')
 
 # rail divider, bst to sw
-res('RT', 'BST', 'N35', 66.15, note='top of the rail divider, 42 uA at 4.2 V for a few ns of settling')
-res('R3537', 'N35', 'N37', 0.59, note='3.5 V tap above the 3.7 V tap')
-res('R37ST', 'N37', 'NST', 2.6, note='3.7 V tap above the stop tap')
-res('RBOT', 'NST', 'YD', 26.54, note='stop tap near VREF / 4.22 of the rail, set with the 0.66 kohm switch stack and the comparator offsets at tt')
+res('RT', 'BST', 'N35', 65.18, note='top of the rail divider, 42 uA at 4.2 V for a few ns of settling')
+res('R3537', 'N35', 'N37', 0.67, note='3.5 V tap above the 3.7 V tap')
+res('R37ST', 'N37', 'NST', 3.49, note='3.7 V tap above the stop tap')
+res('RBOT', 'NST', 'YD', 26.40, note='stop tap near VREF / 4.22 of the rail, set with the 0.66 kohm switch stack and the comparator offsets at tt')
 nmos('MNCB1', 'YD', 'VDDH', 'ZD1', w=8, note='cascode, divider foot reaches BST while LON is low')
 nmos('MNSEN', 'ZD1', 'LON', 'ZD2', w=8, note='divider on only while LON is high')
 nmos('MNCB2', 'ZD2', 'VDDH', 'SW', w=8, note='cascode against SW up to 6 V')
@@ -130,7 +131,7 @@ def comp(tag, tap, wt, wi, li, wl, ll, note, wcs, wcl, notecl, lcl=2):
     nmos(f'MNC{tag}', f'O{tag}', f'CY{tag}', 'VSS', w=wcs, note='second stage, the first swings only up to its tail')
     pmos(f'MPCL{tag}', f'O{tag}', 'VPB', 'VDDH', w=wcl, l=lcl, note=f'second stage load, {notecl}')
 
-comp('S', 'PST', 16, 8, 0.5, 4, 1, '12 uA tail, speed of STOP', 2, 16, '12 uA')
+comp('S', 'PST', 16, 4, 0.5, 4, 1, '12 uA tail, speed of STOP', 2, 4, '3 uA, a light load lets the first stage trip it from a lower swing')
 comp('H', 'P37', 2, 4, 1, 2, 2, '1.5 uA tail, OK needs no speed', 1, 1, 'about 3 uA', lcl=1)
 comp('L', 'P35', 2, 4, 1, 2, 2, '1.5 uA tail, OK needs no speed', 1, 1, 'about 3 uA', lcl=1)
 
@@ -144,8 +145,8 @@ inv('LB', 'LON', 'LONB')
 pmos('MPSTV', 'DS', 'VPB', 'VDDH', w=4, l=2, note='3 uA starving')
 pmos('MPDLY', 'LD', 'LONB', 'DS', w=1, note='slow rise of LD')
 nmos('MNDLY', 'LD', 'LONB', 'VSS', w=1, note='fast fall of LD')
-cap('CLD', 'LD', 'VSS', 7, 7, note='about 60 ns of blanking, longer than the OK comparators take to recover')
-nand('JG', ['LON', 'LD'], 'JB')
+cap('CLD', 'LD', 'VSS', 6, 6, note='about 60 ns of blanking with the gates of the JG nand, longer than the OK comparators take to recover')
+nand('JG', ['LON', 'LD'], 'JB', wn=1, wp=1, lengths=[0.5, 4], note='the LD input is long because its slow ramp otherwise draws about 25 uA of crowbar current')
 inv('JG', 'JB', 'JUDGE')
 
 # ok latch
