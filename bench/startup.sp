@@ -4,6 +4,8 @@
 .include $ROOT/bench/tank.spice
 .param range_fast=1 fc={1e6+3e6*range_fast} period={1/fc} rload={400-300*range_fast}
 .param duty=0.5 tdin=5n en_init=0 ten=200n rail_init=0
+* the load rests until the driver starts
+.param tank_i0=0 tank_vc0=0
 .ic v(xdut.xhs.q0)={rail_init} v(xdut.xhs.q0b)=0 v(xdut.xhs.q1)={rail_init} v(xdut.xhs.q1b)=0
 .save v(pwm) v(en) v(sw) v(xdut.bst) v(xdut.bgood) v(xdut.ok) i(vpvdd) v(range_src)
 + v(xdut.xps.hg0) v(xdut.lg0)

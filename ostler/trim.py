@@ -13,8 +13,8 @@ import numpy as np
 from . import measure, raw
 
 TARGET = 2.5e-9
-RANGES = {"fast": {"fast": 1, "period": 250e-9, "stop": 0.75e-6, "settle": 0.25e-6},
-          "low": {"fast": 0, "period": 1e-6, "stop": 1.6e-6, "settle": 0.5e-6}}
+RANGES = {"fast": {"fast": 1, "period": 250e-9, "stop": 0.6e-6, "settle": 0.2e-6},
+          "low": {"fast": 0, "period": 1e-6, "stop": 1.1e-6, "settle": 0.3e-6}}
 CODES = range(8)
 
 
