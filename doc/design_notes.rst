@@ -80,3 +80,12 @@ Supply current while switching
 
 Current from the p-well junction model
    In the low range the high side delivered 1.6 mA more than reached the load, and the efficiency read 76%. The kit's pw2dn diode model, placed from the isolated p-well (SW) to the deep n-well (BST), drove current into SW although its own junction current read picoamperes, so the switch node did not obey Kirchhoff's current law in the operating point. That junction is always reverse biased across CBOOT, so it is now kept as its estimated capacitance only. The ps2dn junction from the deep n-well to the substrate stays a diode.
+
+Whole circuit
+-------------
+
+Enable transient does not complete
+   The startup bench first preset the tank for steady switching while the driver was still held off, so the free-running load drove SW through the body diodes and ngspice crawled with femtosecond steps about 0.6 us into the run. With the load at rest, as it is at enable, the run stops 47 ns in with "timestep too small" on EN_H, still with EN low. The cause is not found yet, so the startup and poweron rows have no value and stand in signoff/pending.
+
+Simulation time
+   With a maximum step of 20 ps every whole-circuit microsecond took about eight minutes. A maximum step of 0.5 ns, KLU and loosened tolerances (reltol 2e-3, abstol 1e-10, vntol 5e-6) bring it to about one minute, and moved the dead time by under 0.1 ns in the spread bench at tt.

@@ -16,62 +16,62 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - Fast range, 25% duty: the tank pulls SW to -Vf at the low-side turn-off, and a follower with a fixed gate kept charging CBOOT, so the rail climbed to 4.6 to 4.9 V and BST later passed 10.5 V.
      - serious
      - The bootstrap switch conducts only while LON is high. Outside LON its gate PG is held at the lower of VDDH and BST.
-     - function bench, both ranges at 5% to 95% duty (rail_max); soa bench with EN falling mid-cycle. RESULT_DR1
+     - function bench, both ranges at 5% to 95% duty (rail_max); soa bench with EN falling mid-cycle. At tt no bad cycle in the ten runs, but the rail reaches about 4.98 V (see SR-3). The soa bench with EN falling gives 7.5 V for both Vgd and Vds at tt and 5.25 V, within 10.5 V.
    * - DR-2
      - Fast range, 95% duty, ss_hot: a source follower could not return 20 pC in 6 ns, and its end point moved with duty.
      - serious
      - A switch whose gate is pumped above BST, ended by a rail comparator at the CBOOT plates at 4.22 V, with CBOOT of 225 pF.
-     - rail bench at every corner and over 10 mismatch samples (rail_min, rail_max). RESULT_DR2
+     - function bench at every corner (rail_min, rail_max) and rail bench over 10 mismatch samples at tt (rail_min_mismatch, rail_max_mismatch). Over 10 mismatch samples at tt the rail spans 4.77 to 5.00 V: the lowest value meets 4.0 V, the highest misses 4.4 V (see SR-3).
    * - DR-3
      - EN rising at ff_cold: the pump ran before the bias was valid and the rail reached 6 V.
      - serious
      - BGOOD from uvlo holds both gates low and the pump off until the bandgap and IBIAS have settled.
-     - startup bench (rail_t90) and poweron bench (settle_us). The stress over the first 10 us is not yet judged by the soa script. RESULT_DR3
+     - startup bench (rail_t90) and poweron bench (settle_us). The stress over the first 10 us is not yet judged by the soa script. Not measured yet: the enable transient stops at 50 ns in ngspice (timestep too small on EN_H), so both benches are listed as unable to run.
    * - DR-4
      - EN rising with CBOOT empty: a floating latch that comes up set drives the high side against the low side.
      - serious
      - Reset-preferring latches, pull-downs from each high-side gate to SW, a floating supply detector that keeps the pre-drivers from pulling up below about 2.1 V of rail.
-     - startup bench with both latches forced set by .ic (startup_overlap). RESULT_DR4
+     - startup bench with both latches forced set by .ic (startup_overlap). The startup bench does not run yet (see DR-3). The hs_driver block bench at tt, with both latches forced set and OK low for the first microsecond, gives 0 ns with both segment-0 gates on.
    * - DR-5
      - 50% duty: a reference current mirrored into the floating domain met the displacement current of the SW edges, and OK fell after every set pulse.
      - moderate
      - The rail is sensed in the ground domain while LON is high, and OK gates the set pulses before they leave the ground domain.
-     - function bench, falls of OK counted (ok_falls). RESULT_DR5
+     - function bench, falls of OK counted (ok_falls). OK never fell in the ten runs at any of the four corners.
    * - DR-6
      - ff_cold: the short-end code gave negative dead time and shoot-through.
      - serious
      - A fixed minimum non-overlap, so every code is safe. Fast, low, function and rail run at code 4, soa at code 0.
-     - trim bench prints the dead time at codes 0 and 7 at every corner. RESULT_DR6
+     - trim bench prints the dead time at codes 0 and 7 at every corner. Code 0 gives 1.88 ns at tt and 1.60 ns at ff_cold; code 7 gives 3.34 ns and 2.82 ns.
    * - DR-7
      - 90% duty, 5.25 V, -40 C: SW rises to PVDD + Vf in the dead time, so BST reaches 10.3 to 10.5 V.
      - moderate
      - Every ground-referenced device that reaches BST is cascoded with its gate at VDDH, and the power stage carries PVDD decoupling.
-     - soa bench (bst_max_v beside the three stress figures). RESULT_DR7
+     - soa bench (bst_max_v beside the three stress figures). BST reaches 11.08 V at tt and 5.25 V, because the rail is not held at 4.22 V (see SR-3). Vgd and Vds stay at 7.5 V.
    * - DR-8
      - Trim bits at VDDL levels entered VDDH gates and left crowbar current.
      - moderate
      - TRIM0 to TRIM2 pass through level_shifter instances.
-     - trim bench at ss_cold and ff_cold, dead time against code. RESULT_DR8
+     - trim bench at ss_cold and ff_cold, dead time against code. The 27 C sweep is monotonic at ss_cold (1.73 to 2.99 ns at PWM rising, 2.64 to 3.95 ns at PWM falling, fast range) and at ff_cold (1.69 to 2.91 ns).
    * - DR-9
      - The CI budget was about 1.7 times too small.
      - moderate
      - Short preset runs per duty and range, and a measured CPU table.
-     - the per-bench times of the first full sign-off run, in the README. RESULT_DR9
+     - the per-bench times of the first full sign-off run, in the README. The first whole sign-off took 43 minutes on eight cores; the measured times per bench are in the README's verification section.
    * - SR-1
      - PVDD = VDDH = 5 V, rail 4.2 V: with PG tied to BST, SW high makes VDDH the switch's source, Vgs reaches 4.2 V, and CBOOT drains into VDDH in nanoseconds.
      - serious
      - PG is held at the lower of VDDH and BST by a cross-coupled pair (one device to BST with its gate at VDDH, one to VDDH with its gate at BST), so the switch stays off with SW low, at -Vf or above PVDD. Nothing pulls PG toward VSS.
-     - fast bench (rail_droop, the fall of the rail over one high-side phase). RESULT_SR1
+     - fast bench (rail_droop, the fall of the rail over one high-side phase). With the high side held on for 1 us the hs_driver block bench loses 17 mV of rail, so nothing drains CBOOT into VDDH. The fast bench gives a droop of 0.121 V over one high-side phase at tt, above the 0.08 V budget, mostly gate charge.
    * - SR-2
      - EN rising with CBOOT empty and PWM low: a latch that powers up set turns the high side on once the rail is valid, against the low side.
      - serious
      - The reset channel is held on while OK is low, so both latches are cleared as the rail rises.
-     - startup bench with both latches forced set by .ic (startup_overlap). RESULT_SR2
+     - startup bench with both latches forced set by .ic (startup_overlap). As DR-4: 0 ns of overlap in the hs_driver block bench; the whole-circuit startup bench does not run yet.
    * - SR-3
      - VDDH = 5.25 V: the switch charges CBOOT at about 0.4 V/ns, so a comparator and STOP logic slower than about 0.12 ns cannot end a recharge within 0.05 V of 4.22 V.
      - serious
      - Not fixed. STOP now starts low at every LON and ends a long recharge, but its delay of 7 to 25 ns leaves the rail near VDDH. Regulation across cycles, with a slow loop setting the height of PG so that the switch current tapers near 4.22 V, is the intended fix.
-     - function and rail benches (rail_max), soa bench. RESULT_SR3
+     - function and rail benches (rail_max), soa bench. Not met: the rail reaches 4.98 V at tt and 5.24 V at ff_cold in the fast bench.
    * - SR-4
      - 75% duty, 5.25 V: the freewheeling current into SW forward-biases the p-well of the high side against its n+ drain, and the deep n-well at BST collects it as a vertical NPN, taking up to 67 pC from CBOOT per edge.
      - serious
@@ -81,4 +81,4 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - Fast range: dead time probed on segment 0 only would miss overlap in segments 1 to 3, and the trim would choose from the wrong gates.
      - moderate
      - Dead time runs from the last turn-off among the active segments on one side to the first turn-on on the other, for the trim too.
-     - trim and spread benches use every active segment's gates; the unit tests of the dead-time measurement check the worst segment in both orders. RESULT_SR5
+     - trim and spread benches use every active segment's gates; the unit tests of the dead-time measurement check the worst segment in both orders. After trim at tt the dead time over every active segment is 2.32 to 2.79 ns.

@@ -49,3 +49,72 @@ The project needs `signoff`, the sign-off tool of this workplace, besides ngspic
 | uvlo | PNP bandgap with start-up (VREF 1.2 V), 10 uA IBIAS, BGOOD after a settling delay, a cascoded divider across the CBOOT plates switched on by LON, the STOP comparator at 4.22 V, and the OK comparator (rising at 3.7 V, falling at 3.5 V) held between LON pulses |
 
 The leaf cells are xschem schematics in xschem/, each with its symbol. The schematics are generated from the device lists in xschem/draw/ (one script a cell), so the reason for each size sits beside its device in both; edit the script and rerun it with python3. `make netlists` netlists the schematics into build/netlist. The top level netlist/ostler_gate.spice instantiates the cells and carries the wire loads between them.
+
+## Results
+
+Schematic figures from the sign-off run of the configuration signoff/ostler_gate.toml (`make test`), on the five leaf netlists with their estimated wire loads. The layout of power_stage is not drawn yet, so no figure is extracted. Rows in bold are not met and stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| efficiency, fast range (%) | at least 85 | 95.1 | 95.5 | 94.8 | 95.3 |
+| efficiency, low range (%) | at least 85 | 93.2 | 94.1 | 93.0 | 93.4 |
+| driver loss, fast range (mW) | at most 10 at tt | 1.46 | 1.07 | 1.14 | 1.65 |
+| bad cycles, both ranges, 5% to 95% duty | 0 | 0 | 0 | 0 | 0 |
+| floating rail, lowest (V) | at least 4.0 | 4.30 | 4.16 | 4.30 | 4.22 |
+| **floating rail, highest (V)** | at most 4.4 | **4.98** | **4.52** | **4.52** | **5.24** |
+| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | **7.54** | **7.74** | **7.56** | **7.57** |
+| largest \|Vgd\| at 5.25 V (V) | at most 10.5 | 7.53 | 7.75 | 7.55 | 7.57 |
+| largest \|Vds\| at 5.25 V (V) | at most 10.5 | 7.54 | 7.74 | 7.56 | 7.57 |
+| BST, highest at 5.25 V (V) | printed | 11.08 | 11.18 | 11.03 | 11.11 |
+| dead time after trim, shortest (ns) | at least 1.0 | 2.32 | 1.93 | 2.23 | 2.19 |
+| dead time after trim, longest (ns) | at most 4.0 | 2.79 | 2.84 | 3.24 | 2.64 |
+| dead time at codes 0 and 7, fast range (ns) | printed | 1.88, 3.34 | 1.55, 2.78 | 1.82, 3.22 | 1.60, 2.82 |
+| delay, fast range (ns) | at most 15 | 6.05 | 6.31 | 7.48 | 5.26 |
+| **rail at 90% after enable (us)** | at most 10 | **no value** | **no value** | **no value** | **no value** |
+| **switch node follows after a slow ramp (us)** | at most 20 | **no value** | **no value** | **no value** | **no value** |
+| phase margin, bandgap and IBIAS loops (deg) | at least 45 | 80.0 | 80.7 | 80.9 | 78.6 |
+| high-side on-resistance (ohm), stretch | at most 4 at ss_hot | | | 1.88 | |
+| **rail droop over one high-side phase (V)**, own row | at most 0.08 | **0.121** | **0.103** | **0.096** | **0.152** |
+| falls of OK in operation, own row | 0 | 0 | 0 | 0 | 0 |
+
+Over ten mismatch samples at tt the rail bench (fast 25% and 95%, low 95%) spans 4.77 to 5.00 V, so the lowest value meets its row and the highest misses it. The dead time at code 4 over twenty mismatch samples at tt has a 3-sigma spread of 1.75 ns (stretch row, printed). The timing model (pulse-width error against the transistors, THD of the 100 kHz tone) is not built, so those two rows have no value.
+
+## Verification
+
+The sign-off runs every bench at the four corners of the locked limits (tt at 5.0 V and 27 C; ss_cold and ss_hot at 4.5 V, -40 and 85 C with high resistance and capacitance; ff_cold at 5.25 V and -40 C with low resistance and capacitance), the soa bench at 5.25 V, and the rail and spread benches over fixed-seed mismatch samples at tt. Every deck runs ngspice on one thread with `klu reltol=2e-3 abstol=1e-10 vntol=5e-6`. The whole-circuit decks preset CBOOT, the tank current and the tank capacitor voltage at t = 0 for their duty and range, so that they settle within a few carrier periods, and measure whole periods after that.
+
+| Figure | Definition used by the post scripts |
+|---|---|
+| efficiency | mean of v(SW) i(SW) over whole carrier periods, over the mean power from PVDD, VDDH and VDDL |
+| bad cycles | periods from one PWM rise to the next without exactly one SW pulse above 90% of VDDH, back below 10%, with its width at VDDH/2 within 10 ns of the input's |
+| dead time | from the last off-going gate-source voltage of the active segments falling through 0.5 V to the first on-going one rising through it, so segments 1 to 3 count in the fast range |
+| rail droop | highest rail in the low phase less the rail at the end of the next high phase |
+| stress | largest \|Vgs\|, \|Vgd\| and \|Vds\| of every MOSFET of the flattened netlist over four runs (both ranges at 10% and 90% duty, EN falling in the 90% runs), code 0 |
+
+The trim bench is a command (`python3 -m ostler.trim signoff`): it sweeps the eight codes at 27 C in each range, picks the code whose mean dead time is nearest 2.5 ns, and reruns that code and codes 0 and 7 at the corner's temperature. The chosen codes are 3 (fast) and 1 (low) at the slow corners, 3 and 1 at tt, and 6 and 4 at ff_cold. `make trim RANGE=fast` runs the same sweep at tt and writes build/trim/fast.code.
+
+The startup and poweron benches do not complete yet. From an empty CBOOT with the load at rest, ngspice stops 47 ns into the enable transient with "timestep too small" on EN_H, and the supply-ramp runs do not finish within their two-minute bound. Their rows have no value and are listed in signoff/pending. The start-up behaviour with both latches forced set was checked only in the hs_driver block testbench (bench/block/hs_driver.sp), which gave no overlap of the segment-0 gates.
+
+### CPU per bench
+
+Measured in the sign-off run above, with eight runs in parallel on eight cores, so each figure is the wall time of one single-threaded run under full load. The first whole-circuit deck, the fast bench at ss_cold, took 247 s for 3 us of simulated time.
+
+| Bench | Runs | Simulated | Plan's estimate, one corner | Measured, ss_cold |
+|---|---|---|---|---|
+| fast | 1 | 3 us | 0.5 min | 4.1 min |
+| low | 1 | 6 us | 0.5 min | 4.3 min |
+| function | 10 | 26 us | 3 min | 22 min |
+| rail | 3 | 6 us | 1 min | 5.3 min (tt, per sample) |
+| soa | 4 | 12.5 us | 2 min | 10.2 min |
+| trim | 20 | 16.5 us | 3 min | 18.5 min |
+| startup | 2 | 11 us | 1.5 min | time-out after 2 min |
+| poweron | 2 | 31 us | 3 min | time-out after 2 min |
+| stability | .ac | | 0.1 min | 2 s |
+| ron | 1 | 1 us | 0.2 min | 0.5 min (ss_hot) |
+| spread | 1 | 0.75 us | 0.1 min | 1.1 min (tt, per sample) |
+
+The whole sign-off took 43 minutes on eight cores, against the 30 minutes aimed at, with the function and trim benches of each corner as the critical path. The plan's rates were about eight times too optimistic: a whole-circuit time step costs about 2 ms of device evaluation for the 450 transistors, and every carrier edge takes several hundred steps.
+
+### Unit tests
+
+`python3 -m pytest tests` runs the tests of the raw-file reader, the measurements (known pulse trains for bad cycles, delay and dead time with the worst segment in either order, efficiency of known powers, rail extremes and droop), the stress script (a known maximum, overstress of either sign, drain and source told apart, the worst run in either order, a missing node, a missing or garbled raw file), the post script and the trim choice (unequal codes in both orders, an unknown range that writes nothing).
