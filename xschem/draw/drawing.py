@@ -140,6 +140,9 @@ class Sch:
 
 ANODE_TOP = False
 
+# the kit pw2dn model drives current into its anode in ngspice, so that junction is drawn as a capacitor
+PWELL_JUNCTION = "p-well to deep n-well junction, estimate. the kit pw2dn diode model pushes current into SW in ngspice, and this junction always sits reverse biased across CBOOT, so only its capacitance is kept"
+
 
 def symbol(path, left, right, title):
     """left/right: lists of (name, dir)."""

@@ -113,7 +113,7 @@ s.newrow()
 
 # bootstrap capacitor and floating well
 s.mim("XCB", F, W, 30, 30, 124, note="225 pF, 200 pF at the low corner")
-s.wire("CDPW", F, W, "40f", note="p-well to deep n-well junction, estimate. the kit pw2dn diode model pushes current into SW in ngspice, and this junction always sits reverse biased across CBOOT, so only its capacitance is kept")
+s.wire("CDPW", F, W, "40f", note=PWELL_JUNCTION)
 s.diode("XDNW", G, F, "model__parasitic__diode_ps2dn", 500, 90, note="deep n-well to substrate")
 s.newrow()
 

@@ -46,7 +46,7 @@ s.mos("n", "XMB", "VDDH", "PG", "BST", "VSS", 400, nf=40,
 s.mim("XCD", "PVDD", "VSS", 30, 30, 17, note="31 pF PVDD decoupling")
 
 # deep n-well of the high side
-s.wire("CDPW", "BST", "SW", "0.3p", note="p-well to deep n-well junction, estimate. the kit pw2dn diode model pushes current into SW in ngspice, and this junction always sits reverse biased across CBOOT, so only its capacitance is kept")
+s.wire("CDPW", "BST", "SW", "0.3p", note=PWELL_JUNCTION)
 s.diode("XDNW", "VSS", "BST", "model__parasitic__diode_ps2dn", 3500, 260, note="deep n-well to substrate")
 s.newrow()
 
