@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the blocks were designed, with its cause and the fix now in the design.
+Each entry is a failure met while the blocks were designed, with its cause and the fix now in the design. Unless an entry names another run, its figures are schematic figures at tt from the block testbench of its cell in bench/block; whole-circuit figures come from the benches in bench/ at tt.
 
 level_shifter and nonoverlap
 ----------------------------
