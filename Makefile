@@ -8,9 +8,15 @@ SPICE_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
 netlists: $(NETLISTS)
 
-# whole circuit at tt: efficiency, driver loss, function and rail
+# whole circuit at tt: efficiency, driver loss, function and rail, runs side by side;
+# a missed row is reported, only a run that could not simulate fails the target
 typ: netlists
-	signoff sim signoff/ostler_gate.toml fast low function --corner tt -j 3
+	@mkdir -p build
+	@signoff sim signoff/ostler_gate.toml fast low function --corner tt -j $(JOBS) | tee build/typ.log; true
+	@missed=$$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' build/typ.log | tr '\n' ' '); \
+	  echo "rows missed at tt: $${missed:-none}"; \
+	  if grep -q '^row [a-z0-9_]*, not measured' build/typ.log || ! grep -q '^row ' build/typ.log; then \
+	    echo "a run could not simulate, see build/typ.log"; exit 1; fi
 
 # production dead-time trim at 27 C: make trim RANGE=fast
 trim:

@@ -20,7 +20,7 @@ FAST = {"period": 250e-9, "fast": True, "settle": 0.75e-6}
 LOW = {"period": 1e-6, "fast": False, "settle": 1e-6}
 
 
-def supply(name):
+def signoff_number(name):
     value = os.environ.get(f"SIGNOFF_{name}")
     if value is None:
         raise PostError(f"SIGNOFF_{name} is not set")
@@ -85,36 +85,29 @@ def bench_low(folder, vdd, vddl):
     print(f"input_power_mw = {p_in * 1e3:.4g}")
 
 
-def operating_runs(folder, pattern, cases, vdd):
-    """Bad cycles and rail extremes over a set of preset runs."""
-    bad_total, ok_falls, lowest, highest = 0, 0, np.inf, -np.inf
-    for name, setting in cases:
-        data = load(folder, pattern.format(name))
-        time = data["time"]
-        settle = setting["settle"]
-        bad, periods = measure.bad_cycles(time, need(data, "pwm"), need(data, "sw"), vdd, settle)
-        low, high = measure.rail(time, need(data, "xdut.bst"), need(data, "sw"), setting["period"], settle)
-        falls = measure.crossings(time, need(data, "xdut.ok"), 0.5 * vdd, -1)
-        falls = int(np.sum(falls > settle))
-        print(f"run {name}: {bad} bad of {periods} periods, rail {low:.3f} to {high:.3f} V, "
-              f"OK fell {falls} times")
-        bad_total += bad
-        ok_falls += falls
-        lowest, highest = min(lowest, low), max(highest, high)
-    return bad_total, ok_falls, lowest, highest
-
-
-FUNCTION_CASES = [(f"{fast}_{duty}", FAST if fast else LOW)
-                  for fast in (1, 0) for duty in ("0.05", "0.25", "0.5", "0.75", "0.95")]
-RAIL_CASES = [("1", FAST), ("2", FAST), ("3", LOW)]
+def setting():
+    """Period and settling time of the range that the run was given."""
+    value = signoff_number("RANGE_FAST")
+    if value not in (0.0, 1.0):
+        raise PostError(f"SIGNOFF_RANGE_FAST is {value:g}, not 0 or 1")
+    return FAST if value else LOW
 
 
 def bench_function(folder, vdd, vddl):
-    bad, falls, low, high = operating_runs(folder, "function_{}.raw", FUNCTION_CASES, vdd)
+    data = load(folder, "function.raw")
+    time, case = data["time"], setting()
+    settle = case["settle"]
+    bad, periods = measure.bad_cycles(time, need(data, "pwm"), need(data, "sw"), vdd, settle)
+    low, high = measure.rail(time, need(data, "xdut.bst"), need(data, "sw"), case["period"], settle)
+    falls = measure.crossings(time, need(data, "xdut.ok"), 0.5 * vdd, -1)
+    print(f"periods = {periods}")
     print(f"bad_cycles = {bad}")
-    print(f"ok_falls = {falls}")
+    print(f"ok_falls = {int(np.sum(falls > settle))}")
     print(f"rail_min_v = {low:.4g}")
     print(f"rail_max_v = {high:.4g}")
+
+
+RAIL_CASES = [("1", FAST), ("2", FAST), ("3", LOW)]
 
 
 def bench_rail(folder, vdd, vddl):
@@ -144,23 +137,18 @@ def rail_rise_time(time, rail, start, fraction=0.9):
 
 
 def bench_startup(folder, vdd, vddl):
-    worst, overlap_worst = 0.0, 0.0
-    for charged in ("0", "1"):
-        data = load(folder, f"startup_{charged}.raw")
-        time = data["time"]
-        rail = need(data, "xdut.bst") - need(data, "sw")
-        enable = measure.crossings(time, need(data, "en"), 0.5 * vddl, +1)
-        if not len(enable):
-            raise PostError("EN never rises")
-        t90 = rail_rise_time(time, rail, enable[0])
-        overlap = both_on_time(time, data)
-        print(f"run {charged}: rail at 90% after {t90 * 1e6:.3f} us, "
-              f"both segment-0 gates on for {overlap * 1e9:.3f} ns, "
-              f"peak PVDD current {-need(data, 'i(vpvdd)').min() * 1e3:.1f} mA")
-        worst = max(worst, t90)
-        overlap_worst = max(overlap_worst, overlap)
-    print(f"rail_t90_us = {worst * 1e6:.4g}")
-    print(f"overlap_ns = {overlap_worst * 1e9:.4g}")
+    data = load(folder, "startup_run.raw")
+    time = data["time"]
+    rail = need(data, "xdut.bst") - need(data, "sw")
+    enable = measure.crossings(time, need(data, "en"), 0.5 * vddl, +1)
+    if not len(enable):
+        raise PostError("EN never rises")
+    overlap = both_on_time(time, data)
+    print(f"peak_pvdd_current_ma = {-need(data, 'i(vpvdd)').min() * 1e3:.4g}")
+    print(f"overlap_ns = {overlap * 1e9:.4g}")
+    # a run that starts charged shows the forced-set latches, not the rise of the rail
+    if rail[0] < 1.0:
+        print(f"rail_t90_us = {rail_rise_time(time, rail, enable[0]) * 1e6:.4g}")
 
 
 def both_on_time(time, data):
@@ -171,14 +159,9 @@ def both_on_time(time, data):
 
 
 def bench_poweron(folder, vdd, vddl):
-    worst = 0.0
-    for ramp in ("1u", "20u"):
-        data = load(folder, f"poweron_{ramp}.raw")
-        time = data["time"]
-        settle = follow_time(time, need(data, "pwm"), need(data, "sw"), vdd, FAST["period"])
-        print(f"ramp {ramp}: switch node follows the input after {settle * 1e6:.3f} us")
-        worst = max(worst, settle)
-    print(f"settle_us = {worst * 1e6:.4g}")
+    data = load(folder, "poweron.raw")
+    settle = follow_time(data["time"], need(data, "pwm"), need(data, "sw"), vdd, FAST["period"])
+    print(f"settle_us = {settle * 1e6:.4g}")
 
 
 def follow_time(time, v_in, v_sw, vdd, period, last=8):
@@ -231,7 +214,7 @@ def main(argv):
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        BENCHES[argv[1]](folder, supply("VDD"), supply("VDDL"))
+        BENCHES[argv[1]](folder, signoff_number("VDD"), signoff_number("VDDL"))
     except (PostError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

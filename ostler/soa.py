@@ -1,8 +1,9 @@
 """Post script of the soa bench: worst |Vgs|, |Vgd| and |Vds| of every transistor.
 
-Usage: python3 -m ostler.soa [FOLDER]
-Reads run.sp and every soa_*.raw in the run folder (SIGNOFF_DIR by default). The
-deck's includes are followed from the project root, the working folder.
+Usage: python3 -m ostler.soa [FOLDER] [--raw PATTERN]
+Reads run.sp and every raw file that matches PATTERN (soa_*.raw by default) in the run
+folder (SIGNOFF_DIR by default). The deck's includes are followed from the project root,
+the working folder.
 """
 
 import glob
@@ -44,16 +45,25 @@ def worst(devices, runs):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    args = list(argv[1:])
+    pattern = "soa_*.raw"
+    if "--raw" in args:
+        where = args.index("--raw")
+        if where + 1 >= len(args):
+            print("error: --raw needs a pattern", file=sys.stderr)
+            return 2
+        pattern = args[where + 1]
+        del args[where:where + 2]
+    folder = args[0] if args else os.environ.get("SIGNOFF_DIR", ".")
     deck = os.path.join(folder, "run.sp")
     skip = [p for p in (os.environ.get("PDK_ROOT"),) if p]
     try:
         devices = netlist.transistors(deck, os.getcwd(), skip)
         if not devices:
             raise SoaError(f"{deck} holds no transistor")
-        paths = sorted(glob.glob(os.path.join(folder, "soa_*.raw")))
+        paths = sorted(glob.glob(os.path.join(folder, pattern)))
         if not paths:
-            raise SoaError(f"no soa_*.raw in {folder}")
+            raise SoaError(f"no {pattern} in {folder}")
         runs = [(os.path.basename(p)[:-4], raw.read(p)) for p in paths]
         result, bst = worst(devices, runs)
     except (netlist.NetlistError, raw.RawError, SoaError) as error:

@@ -102,3 +102,18 @@ def test_garbled_raw_fails(tmp_path):
     folder = folder_with(tmp_path, {"soa_a": quiet(time)})
     (folder / "soa_a.raw").write_bytes(b"Title: x\nNo. Variables: 6\nNo. Points: 11\nVariables:\n garbage")
     assert soa.main(["soa", str(folder)]) == 1
+
+
+def test_raw_pattern_selects_runs(tmp_path, capsys):
+    time = np.linspace(0, 1e-6, 101)
+    run = quiet(time)
+    run["v(in)"] = 0 * time - 3.0
+    folder = folder_with(tmp_path, {"startup_run": run})
+    assert soa.main(["soa", str(folder)]) == 1
+    assert soa.main(["soa", str(folder), "--raw", "startup_*.raw"]) == 0
+    assert "vgs_max_v = 8\n" in capsys.readouterr().out
+
+
+def test_raw_without_pattern_fails(tmp_path):
+    folder = folder_with(tmp_path, {"soa_a": quiet(np.linspace(0, 1e-6, 11))})
+    assert soa.main(["soa", str(folder), "--raw"]) == 2
