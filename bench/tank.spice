@@ -10,11 +10,16 @@ rtank tank_out 0 {rload}
 * steady-state preset at t = 0: the tank current flows through a source across the
 * inductor while the load is still disconnected, and hands over to the switch node
 ipreset tank_mid tank_in pwl(0 {tank_i0} 10p 0)
-.ic v(tank_mid)={tank_vc0} v(xdut.bst)={rail_init}
+.ic v(tank_mid)={tank_vc0} v(xdut.bst)={rail_init} v(xdut.xuv.vhold)={hold_init}
+* the rail samples start near VREF, as after a period at the set point
+.ic v(xdut.xuv.h20)=1.2 v(xdut.xuv.h25)=1.2 v(xdut.xuv.h30)=1.2 v(xdut.xuv.h37)=1.35
++ v(xdut.xuv.h35)=1.4 v(xdut.xuv.fsh)=1.15
+* the rail undervoltage latch starts set, as in operation, unless ok_init is 0
+.ic v(xdut.xuv.q)={vdd*ok_init} v(xdut.xuv.qb)={vdd*(1-ok_init)}
 
 * fundamental of the switch node, centred on tcentre
 .param swing={2*vdd/pi*sin(pi*duty)}
 .param tcentre={tdin+delay_guess+duty*period/2}
 .param tank_i0={swing/rload*cos(2*pi*fc*tcentre)}
 .param tank_vc0={duty*vdd-20*swing*sin(2*pi*fc*tcentre)}
-.param rail_init=4.2 delay_guess=10n pi=3.141592653589793
+.param rail_init=4.2 hold_init=1.5 ok_init=1 delay_guess=10n pi=3.141592653589793

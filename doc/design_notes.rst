@@ -79,7 +79,38 @@ Supply current while switching
    The JG gate of the blanking logic drew crowbar current from the slow blanking ramp. Its input devices are now 1 um wide and 4 um long, which cut the VDDH current with LON switching from 145 to 77 uA.
 
 Current from the p-well junction model
-   In the low range the high side delivered 1.6 mA more than reached the load, and the efficiency read 76%. The kit's pw2dn diode model, placed from the isolated p-well (SW) to the deep n-well (BST), drove current into SW although its own junction current read picoamperes, so the switch node did not obey Kirchhoff's current law in the operating point. That junction is always reverse biased across CBOOT, so it is now kept as its estimated capacitance only. The ps2dn junction from the deep n-well to the substrate stays a diode.
+   In the low range the high side delivered 1.6 mA more than reached the load, and the efficiency read 76%. The kit's pw2dn diode model, placed from the isolated p-well (SW) to the deep n-well (BST), drove current into SW although its own junction current read picoamperes, so the switch node did not obey Kirchhoff's current law in the operating point. That junction is always reverse biased across CBOOT, so it was kept as its estimated capacitance only. The ps2dn junction from the deep n-well to the substrate stays a diode.
+
+   The cause was found later with the diode alone (p-well at SW, deep n-well at SW + 4.2 V, both swung 0 to 5 V at 1 and 4 MHz). The combined library's card gives ``rs = {900*1e-12}``, and ngspice divides rs by the area (3500), so the series resistance is about 2.6e-13 ohm. At 5 V the two terms of its current are near 2e13 and differ only in steps of 2^-8 A, so the current through the terminals jumps by 3.906 mA while the junction carries picoamperes (-1.95 mA on average at tt). A copy of the card with only rs changed shows it: 9e-10 reproduces the error, 9e-6 makes it 10^4 times smaller, and 900 (the value in the kit's ngspice folder) removes it. The same factor sits on ps2dn and the other well diodes of that file, and ps2dn shows the error as soon as VSS moves. The junctions of the drawn core will therefore use a diode model with the kit's parameters and rs = 900.
+
+Rail loop
+---------
+
+The figures below come from the function bench at tt run on the loop while it was designed, and from a block testbench of the pump, clamp and switch alone (CBOOT with a 27 pC load per period, SW and LON from sources).
+
+Clamp overrun by the pump edge
+   With a 4 pF pump capacitor and the clamp enabled by PD itself, PG overshot to 8.2 V for about a nanosecond before the replicas caught it, and the switch charged the rail to VDDH in that time whatever SETPOINT was. The pump capacitor is now 1.35 pF, the clamp switch is turned on by PE two inverter delays ahead of PD, the PD pull-up is 10 um so that PG rises in about 2 ns, and the replicas are 80 um. In the block testbench the rail at the end of a recharge then follows SETPOINT with a slope of about 0.9 at every corner, and moves by at most 10 mV between 5% and 95% duty.
+
+Clamp current outside LON
+   While SW is high PG sits at VDDH, which at 5.25 V can exceed SETPOINT plus two thresholds, so the clamp drew 0.78 mA from VDDH into SETPOINT at 95% duty (block testbench at ff, -40 C). The clamp now has a series switch that conducts only while the pump is driven.
+
+Step pulse from the blanking delay
+   The first step pulse reused the 70 ns blanking delay of the OK judge, so each packet moved the hold capacitor by 0.2 V instead of 30 mV. The step pulse now has its own chain of four inverters (2.9 ns).
+
+Samples without hold capacitors
+   Without capacitors of their own the sampled taps were moved by about 1 V by the charge that their switches injected as they opened. Each sample now has about 55 fF of MIM.
+
+Reset channel draining the rail
+   With the samples wrong, OK fell, and the reset channel that is held on while OK is low drew 0.42 mA from CBOOT, which took the rail down to 1.4 V in the low range. Correct samples keep OK high in operation.
+
+Switch node sample below VSS
+   At 25% duty SW falls to -0.75 V as the low side turns off. The nmos sample switch then conducted with its gate at 0 V and its junction forward biased, and the held SW sample drifted to -0.28 V, so the loop stepped down while the rail fell below 4.0 V. SW is now level shifted by a pfet follower, matched to the one on VSS, before it is sampled, so the sampled node never goes below VSS.
+
+Divider load during a long LON
+   A divider that conducted for the whole of LON drew about 85 uA from CBOOT after the recharge had ended, which took 0.36 V off the rail every period in the low range at 5% duty. The divider now conducts only during a 3.9 ns sense window from the rise of LON, and the taps are sampled at its end.
+
+Slow sample settling
+   In the 3.9 ns window the samples settle with a time constant of about 1.5 ns after the kick from the tap clamps, so each sample keeps part of the one before and the first periods after a start read high. The divider is 20 kohm, the clamps 4 um and the sample switches 2 um. The remaining offset is the same at every duty and is trimmed out by the divider ratio at tt; the threshold moves with it over corners.
 
 Whole circuit
 -------------

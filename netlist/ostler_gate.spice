@@ -13,19 +13,19 @@ xls_trim2 TRIM2 TRIM2_H TRIM2_HB VDDL VDDH VSS level_shifter
 xnov PWM_H EN_H RANGE_H TRIM0_H TRIM1_H TRIM2_H BGOOD IBIAS LG0 HI LIN0 LIN1 LON VDDH VSS nonoverlap
 
 * floating side, pump and bootstrap capacitor
-xhs HI LON OK STOP RANGE_H PG BST SW HIN0 HIN1 VDDH VSS hs_driver
+xhs HI LON OK SETPOINT RANGE_H PG BST SW HIN0 HIN1 VDDH VSS hs_driver
 
 * totem pole and bootstrap switch
 xps HIN0 HIN1 LIN0 LIN1 PG BST SW LG0 PVDD VDDH VSS power_stage
 
 * bias, rail sense and lockout
-xuv EN_H LON BST SW VREF IBIAS BGOOD STOP OK VDDH VSS uvlo
+xuv EN_H LON BST SW VREF IBIAS BGOOD SETPOINT OK VDDH VSS uvlo
 
 * wire load estimates between blocks
 cw_hi HI VSS 30f
 cw_lon LON VSS 40f
 cw_ok OK VSS 30f
-cw_stop STOP VSS 30f
+cw_setpoint SETPOINT VSS 30f
 cw_bgood BGOOD VSS 40f
 cw_ibias IBIAS VSS 20f
 cw_lin0 LIN0 VSS 20f

@@ -20,9 +20,9 @@ T {LON} -115 14 0 0 0.2 0.2 {}
 B 5 -142.5 37.5 -137.5 42.5 {name=OK dir=in}
 L 4 -140 40 -120 40 {}
 T {OK} -115 34 0 0 0.2 0.2 {}
-B 5 -142.5 57.5 -137.5 62.5 {name=STOP dir=in}
+B 5 -142.5 57.5 -137.5 62.5 {name=SETPOINT dir=in}
 L 4 -140 60 -120 60 {}
-T {STOP} -115 54 0 0 0.2 0.2 {}
+T {SETPOINT} -115 54 0 0 0.2 0.2 {}
 B 5 -142.5 77.5 -137.5 82.5 {name=RANGE dir=in}
 L 4 -140 80 -120 80 {}
 T {RANGE} -115 74 0 0 0.2 0.2 {}

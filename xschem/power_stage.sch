@@ -190,13 +190,13 @@ C {lab_wire.sym} 760 -760 0 0 {name=l1 lab=HG1}
 C {lab_wire.sym} 540 -600 0 0 {name=l2 lab=HG0}
 C {lab_wire.sym} 760 -380 0 0 {name=l3 lab=LG1}
 T {bootstrap switch} -440 -1260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -1100 0 0 {name=MB W=400 L=0.5 nf=40 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -1100 0 0 {name=MB W=800 L=0.5 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -150 -1100 0 1 {name=l4 lab=VSS}
-T {10 ohm with PG 3.6 V over BST,
-BST at 4.2 V, body on VSS} -260 -1060 0 0 0.2 0.2 {}
+T {800 um, so a recharge ends within
+about 10 mV at 5% and 95% duty} -260 -1060 0 0 0.2 0.2 {}
 C {capa.sym} -440 -1050 0 0 {name=CPG m=1 value=20f}
 C {lab_pin.sym} -440 -1000 0 0 {name=l5 lab=VSS}
 T {wire load
