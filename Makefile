@@ -1,7 +1,6 @@
-DRAWN := level_shifter nonoverlap hs_driver power_stage
-WRITTEN := uvlo
+CELLS := level_shifter nonoverlap hs_driver power_stage uvlo
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(DRAWN:%=build/netlist/%.spice) $(WRITTEN:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 JOBS ?= $(shell nproc)
 SPICE_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
@@ -34,10 +33,6 @@ test: netlists
 	  echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; \
 	done
 	@echo "open items (signoff/pending):"; cat signoff/pending
-
-build/netlist/uvlo.spice: netlist/uvlo.spice
-	@mkdir -p build/netlist
-	cp $< $@
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -6,7 +6,6 @@
 .param supply_init=0 tramp=5u rail_init=0 tstop={tramp+6u}
 * the load rests until the driver starts
 .param tank_i0=0 tank_vc0=0 ok_init=0
-.ic v(sw)=0
 .save v(pwm) v(sw) v(vddh) v(xdut.bst) v(xdut.bgood) v(xdut.ok) i(vpvdd)
 + v(xdut.xps.hg0) v(xdut.lg0)
 .tran 0.5n {tstop}

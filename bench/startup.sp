@@ -7,9 +7,7 @@
 .param rail_init={4.2*charged} tstop={8u-4u*range_fast-5u*charged}
 * the load rests until the driver starts, and the rail is preset across the plates
 .param tank_i0=0 tank_vc0=0 ok_init=0
-.ic v(sw)=0 v(xdut.xhs.q0)={rail_init} v(xdut.xhs.q0b)=0 v(xdut.xhs.q1)={rail_init} v(xdut.xhs.q1b)=0
-.save v(pwm) v(en) v(sw) v(xdut.bst) v(xdut.bgood) v(xdut.ok) i(vpvdd)
-+ v(xdut.xps.hg0) v(xdut.lg0)
+.ic v(xdut.xhs.q0)={rail_init} v(xdut.xhs.q0b)=0 v(xdut.xhs.q1)={rail_init} v(xdut.xhs.q1b)=0
 .tran 0.5n {tstop}
 .control
 set num_threads=1

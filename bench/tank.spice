@@ -10,7 +10,7 @@ rtank tank_out 0 {rload}
 * steady-state preset at t = 0: the tank current flows through a source across the
 * inductor while the load is still disconnected, and hands over to the switch node
 ipreset tank_mid tank_in pwl(0 {tank_i0} 10p 0)
-.ic v(tank_mid)={tank_vc0} v(xdut.bst)={rail_init} v(xdut.xuv.vhold)={hold_init}
+.ic v(tank_mid)={tank_vc0} v(sw)=0 v(xdut.bst)={rail_init} v(xdut.xuv.vhold)={hold_init}
 * the rail samples start near VREF, as after a period at the set point
 .ic v(xdut.xuv.h20)=1.2 v(xdut.xuv.h25)=1.2 v(xdut.xuv.h30)=1.2 v(xdut.xuv.h37)=1.35
 + v(xdut.xuv.h35)=1.4 v(xdut.xuv.fsh)=1.15

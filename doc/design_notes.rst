@@ -86,7 +86,7 @@ Current from the p-well junction model
 Rail loop
 ---------
 
-The figures below come from the function bench at tt run on the loop while it was designed, and from a block testbench of the pump, clamp and switch alone (CBOOT with a 27 pC load per period, SW and LON from sources).
+The figures below come from the function bench run on the loop while it was designed, and from a block testbench of the pump, clamp and switch alone (CBOOT with a 27 pC load per period, SW and LON from sources).
 
 Clamp overrun by the pump edge
    With a 4 pF pump capacitor and the clamp enabled by PD itself, PG overshot to 8.2 V for about a nanosecond before the replicas caught it, and the switch charged the rail to VDDH in that time whatever SETPOINT was. The pump capacitor is now 1.35 pF, the clamp switch is turned on by PE two inverter delays ahead of PD, the PD pull-up is 10 um so that PG rises in about 2 ns, and the replicas are 80 um. In the block testbench the rail at the end of a recharge then follows SETPOINT with a slope of about 0.9 at every corner, and moves by at most 10 mV between 5% and 95% duty.
@@ -111,6 +111,9 @@ Divider load during a long LON
 
 Slow sample settling
    In the 3.9 ns window the samples settle with a time constant of about 1.5 ns after the kick from the tap clamps, so each sample keeps part of the one before and the first periods after a start read high. The divider is 20 kohm, the clamps 4 um and the sample switches 2 um. The remaining offset is the same at every duty and is trimmed out by the divider ratio at tt; the threshold moves with it over corners.
+
+Floating up-packet gate
+   The pull-ups of the two up-packet NAND gates had their gates on STEPB while the series nmos used STEP. With the rail below the threshold the gate output floated between step pulses and fought the nmos during them, so up packets leaked in at random and the loop settled about 0.3 V low at ss_hot. The pull-ups now take STEP. It was found while uvlo was drawn.
 
 Whole circuit
 -------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading the specification and the plan and working concrete cases through them. The first review found the nine faults DR-1 to DR-9, which were fixed in the plan before any circuit was drawn. The second review found the five cases SR-1 to SR-5, which were checked against the first-cut circuits. Each finding is listed with its failing case, its severity, the fix (or the reason there is none yet) and the run that covers it. Results are schematic figures at the tt corner from the runs named in the last column; rows that are not met yet stand in signoff/pending.
+The plan was reviewed twice before and during the first cut, by reading the specification and the plan and working concrete cases through them. The first review found the nine faults DR-1 to DR-9, which were fixed in the plan before any circuit was drawn. The second review found the five cases SR-1 to SR-5, which were checked against the first-cut circuits. The review of the first cut found FC-1 to FC-7, and the revised plan for the rail loop was reviewed once more (RV-1 to RV-5). The loop as built was then given, with the specification and the plan only, to one more reviewer, who worked cases through it with small simulations of the recharge path (RL-1 to RL-3). Each finding is listed with its failing case, its severity, the fix (or the reason there is none yet) and the run that covers it. Results are schematic figures at the tt corner from the runs named in the last column; rows that are not met yet stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,78 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - moderate
      - Dead time runs from the last turn-off among the active segments on one side to the first turn-on on the other, for the trim too.
      - trim and spread benches use every active segment's gates; the unit tests of the dead-time measurement check the worst segment in both orders. After trim at tt the dead time over every active segment is 2.32 to 2.79 ns.
+   * - FC-1
+     - Fast bench at tt, 50% duty: PG rose to 8.6 V, the switch charged CBOOT toward VDDH and the rail reached 4.98 V (5.24 V at ff_cold).
+     - serious
+     - The clamped pump and the sampled set-point loop: PG is clamped at two replica thresholds above SETPOINT, the rail is sampled across the CBOOT plates in a window after each recharge, and SETPOINT moves by one packet a period.
+     - function bench at the four corners (rail_min, rail_max), rail bench over mismatch, soa bench. See the results in the README.
+   * - FC-2
+     - Startup bench at tt: the operating point left SW at 0.245 V with BST held at 0 V, and the run collapsed at 47 ns.
+     - serious
+     - Every whole-circuit bench presets SW at 0 V together with BST, so the rail is set across the plates.
+     - startup and poweron benches at every corner (rail_startup, startup, startup_overlap).
+   * - FC-3
+     - The soa bench ran at 10% and 90% duty, away from the largest freewheeling current.
+     - moderate
+     - The soa deck runs one case a run at 25% and 75% duty in both ranges at 5.25 V, with EN falling mid-cycle above 50%.
+     - soa bench at every corner (soa_vgs, soa_vgd, soa_vds).
+   * - FC-4
+     - make typ ran the ten function cases one after another and stopped with make's error when a row missed.
+     - moderate
+     - The function and soa decks take range_fast and duty as parameters, one transient each, so signoff runs the cases in parallel. make typ reports the missed rows and fails only when a run could not simulate.
+     - make typ at tt on eight cores took 5 minutes while the loop was designed.
+   * - FC-5
+     - The schematics were written by a script and had no wires.
+     - moderate
+     - The scripts are removed. level_shifter, nonoverlap and power_stage are drawn by hand, and netgen matches each to its earlier netlist. hs_driver is drawn by hand with the pump and clamp changes. uvlo is a hand-written netlist until its drawing matches it.
+     - netgen on each drawn cell against its reference netlist (match).
+   * - FC-6
+     - Low range: the kit's pw2dn model appeared to drive 1.6 mA into SW.
+     - moderate
+     - Cause found: the combined library divides its tiny series resistance by the area, and the terminal current is quantised in steps of 3.906 mA (design notes, rail loop and p-well sections). The junctions of the new well arrangement are to use the kit's parameters with rs = 900.
+     - a testbench of the diode alone. The junction diodes are not in the benches yet (npn_parasitic in signoff/pending).
+   * - FC-7
+     - The first sign-off took 330 CPU-minutes.
+     - moderate
+     - Parallel runs, and the levers of the CPU budget measured one by one.
+     - the sign-off run in the README. The levers have not been measured one by one yet.
+   * - RV-1
+     - A duty step moved the follower's end point faster than 15 mV steps follow.
+     - serious
+     - An 800 um switch, and the clamp enabled ahead of the pump edge, so the end point follows SETPOINT and not the duty.
+     - block testbench of the pump, clamp and switch at the four corners: the end point differs by at most 10 mV between 5% and 95% duty. The duty-step, RANGE, EN and tone benches are not built yet.
+   * - RV-2
+     - ss, 85 C, 4.5 V: SETPOINT would have to exceed VDDH.
+     - serious
+     - Two replica thresholds sit above SETPOINT, so SETPOINT is about 2.6 to 2.75 V for a 4.3 V rail at every corner, about 1.8 V below VDDH at 4.5 V.
+     - the same block testbench.
+   * - RV-3
+     - The droop was 0.12 V at tt against a budget of 0.08 V.
+     - moderate
+     - The droop is almost all the step at the rise of SW (gate charge of the segments), so CBOOT is 160 cells (290 pF).
+     - fast bench (rail_droop).
+   * - RV-4
+     - The loop wound up while VDDH rose.
+     - moderate
+     - BGOOD also waits for a VDDH lockout (4.3 V rising, 4.1 V falling), and the hold capacitor is preset while BGOOD is low.
+     - poweron bench.
+   * - RV-5
+     - A 3 us settle measured the loop during its walk.
+     - moderate
+     - The steady-state benches preset the hold capacitor, the rail samples and the OK latch from an estimate of their settled values.
+     - function and rail benches.
+   * - RL-1
+     - The held taps ride on SW, so I*Ron of the low side at the sample would move the rail by about 3.5 times its value.
+     - serious
+     - Already in the circuit as built: SW is sampled in the same window, level shifted like VSS, and each comparator's second input pair subtracts it. The description given to the reviewer left this out.
+     - function bench at 25% and 75% duty, where the load current at the sample is largest.
+   * - RL-2
+     - The clamp did not bound PG's peak, so at tt and ff the rail ended above 4.3 V at any SETPOINT.
+     - serious
+     - The clamp switch is turned on by PE ahead of PD, the PD pull-up is 10 um and the replicas 80 um (design notes, clamp overrun).
+     - block testbench: at SETPOINT 1.5 V the rail ends at 3.2 V at tt and at ff_cold, and the end point follows SETPOINT at a slope of about 0.9.
+   * - RL-3
+     - The preset from one nfet threshold put the first recharge after EN at 4.5 to 4.66 V at tt and ff.
+     - serious
+     - The preset is two stacked nfet thresholds, so it tracks the replicas. Not yet shown in a transient bench.
+     - startup bench and the EN bench at 95% duty (not built yet).

@@ -1,14 +1,14 @@
 # ostler-gate
 
-ostler-gate is a half-bridge gate driver on SKY130 for the powerline transmit pin of a metering microcontroller. It turns a 1.8 V PWM stream into a 5 V switch node through an NMOS-only totem pole of nfet_g5v0d10v5 devices. The high side is driven from a floating rail on a bootstrap capacitor that an NMOS switch recharges while the low side is on. The switch gate is lifted above the rail by a charge pump clocked by the carrier, after the cross-coupled voltage doubler of the thesis on integrated wide-band Class-D line drivers (Chapter 4, Section 4.2.1). A rail comparator ends each recharge, and an undervoltage comparator holds the high side off until the rail is valid. Two ranges are pin-selected: four segments at 4 MHz into 100 ohm, or one segment at 1 MHz into 400 ohm.
+ostler-gate is a half-bridge gate driver on SKY130 for the powerline transmit pin of a metering microcontroller. It turns a 1.8 V PWM stream into a 5 V switch node through an NMOS-only totem pole of nfet_g5v0d10v5 devices. The high side is driven from a floating rail on a bootstrap capacitor that an NMOS switch recharges while the low side is on. The switch gate PG is lifted above the rail by a charge pump clocked by the carrier, after the charge-pump bootstrap of the thesis on integrated wide-band Class-D line drivers (Chapter 4, Sections 4.2.1 and 4.3.1). The pump is clamped: PG rises at most two replica thresholds above a set point SETPOINT, so the switch acts as a follower whose recharge ends at a level set by SETPOINT. A sampled loop holds the rail at about 4.25 V: after each recharge the rail is sampled across the CBOOT plates, and SETPOINT moves one step a period, a small step near the threshold and a larger one beyond 50 mV from it. An undervoltage comparator holds the high side off until the rail is valid. Two ranges are pin-selected: four segments at 4 MHz into 100 ohm, or one segment at 1 MHz into 400 ohm.
 
 ```
         VDDL              VDDH domain (ground referenced)                      floating domain (BST over SW)
 PWM ──► level_shifter ──► nonoverlap ──HI──► hs_driver: pulses ══cascoded set/reset══► latch, pre-driver ──HIN0/1──┐
 EN, RANGE, TRIM0..2 ──► level_shifter ─┘ │                                                                       ▼
                                          ├──LIN0/1─────────────────────────────────────────────────────► power_stage ──► SW
-                                         └──LON──► hs_driver: pump ──PG──► bootstrap switch ──► CBOOT
-uvlo: bandgap, IBIAS, BGOOD ──► nonoverlap      uvlo: rail sense at the CBOOT plates while LON ──STOP, OK──► hs_driver
+                                         └──LON──► hs_driver: pump, replica clamp ──PG──► bootstrap switch ──► CBOOT
+uvlo: bandgap, IBIAS, BGOOD ──► nonoverlap      uvlo: rail sampled at the CBOOT plates after each recharge ──SETPOINT, OK──► hs_driver
 ```
 
 ## Ports
@@ -44,11 +44,11 @@ The project needs `signoff`, the sign-off tool of this workplace, besides ngspic
 |---|---|
 | level_shifter | VDDL input inverter of thin-oxide devices, cross-coupled pfet_g5v0d10v5 loads over nfet_g5v0d10v5 pull-downs, VDDH output buffers; six instances (PWM, EN, RANGE, TRIM0 to TRIM2) |
 | nonoverlap | cross-coupled NOR pair with a current-starved delay cell in each feedback path, starved from IBIAS by an always-on leg of eight units, the three trim bits (4, 2, 1 units) and one fast-range unit; a low-side delay matched to the floating path; low-side pre-drivers (LIN1 held off in the low range); LON once LG0 is near VDDH |
-| hs_driver | edge pulses on HI, gated by OK (and by RANGE for segments 1 to 3); three cascoded set and reset channels into 10 kohm floating loads; reset-preferring NOR latches; a floating supply detector that keeps the pre-drivers off below about 2.1 V of rail; CBOOT of 124 cap_mim_m3_1 cells (225 pF); the PG pump, a 2 pF capacitor driven by LON and not STOP, with PG held at the lower of VDDH and BST outside LON and clamped to BST by four diode-connected nfets |
-| power_stage | four segments of 325 um high-side and 275 um low-side nfet_g5v0d10v5 (L 0.5 um), gates strapped as segment 0 (HG0, LG0) and segments 1 to 3 (HG1, LG1); last inverters with gate pull-downs; the 400 um bootstrap switch from VDDH to BST; 31 pF of PVDD decoupling |
-| uvlo | PNP bandgap with start-up (VREF 1.2 V), 10 uA IBIAS, BGOOD after a settling delay, a cascoded divider across the CBOOT plates switched on by LON, the STOP comparator at 4.22 V, and the OK comparator (rising at 3.7 V, falling at 3.5 V) held between LON pulses |
+| hs_driver | edge pulses on HI, gated by OK (and by RANGE for segments 1 to 3); three cascoded set and reset channels into 10 kohm floating loads; reset-preferring NOR latches; a floating supply detector that keeps the pre-drivers off below about 2.1 V of rail; CBOOT of 160 cap_mim_m3_1 cells (290 pF); the PG pump, a 1.35 pF capacitor driven from LON through a 10 um pull-up so that PG rises in about 2 ns; the replica clamp, two diode-connected 80 um nfets from PG to SETPOINT behind a switch that PE turns on ahead of the pump edge; PG held at the lower of VDDH and BST outside LON and limited to four thresholds above BST |
+| power_stage | four segments of 325 um high-side and 275 um low-side nfet_g5v0d10v5 (L 0.5 um), gates strapped as segment 0 (HG0, LG0) and segments 1 to 3 (HG1, LG1); last inverters with gate pull-downs; the 800 um bootstrap switch from VDDH to BST; 31 pF of PVDD decoupling |
+| uvlo | PNP bandgap with start-up (VREF 1.2 V), 10 uA IBIAS, BGOOD after a settling delay and above a VDDH lockout (4.3 V rising, 4.1 V falling); a 20 kohm divider across the CBOOT plates that conducts only in a 5 ns window from the rise of LON, with taps for 3.5, 3.7, 4.20, 4.25 and 4.30 V of rail sampled at the end of the window together with SW; five comparators that subtract the sampled SW; the OK latch (set at 3.7 V, cleared at 3.5 V); three decision latches; a 2.9 ns step pulse that moves a 1 pF hold capacitor by a small packet, or a larger one beyond 50 mV; a preset of two nfet thresholds while BGOOD is low; and a pfet follower from the hold capacitor to SETPOINT with 20 pF |
 
-The leaf cells are xschem schematics in xschem/, each with its symbol. The schematics are generated from the device lists in xschem/draw/ (one script a cell), so the reason for each size sits beside its device in both; edit the script and rerun it with python3. `make netlists` netlists the schematics into build/netlist. The top level netlist/ostler_gate.spice instantiates the cells and carries the wire loads between them.
+level_shifter, nonoverlap, hs_driver and power_stage are xschem schematics in xschem/, each with its symbol, drawn with wires and the reason for each size beside its device. uvlo is a hand-written SPICE subcircuit, netlist/uvlo.spice, with the reason for each size in a comment at the end of its line, until its drawing is done. `make netlists` netlists the schematics and copies uvlo into build/netlist. The top level netlist/ostler_gate.spice instantiates the cells and carries the wire loads between them.
 
 ## Results
 
