@@ -22,4 +22,4 @@ ipreset tank_mid tank_in pwl(0 {tank_i0} 10p 0)
 .param tcentre={tdin+delay_guess+duty*period/2}
 .param tank_i0={swing/rload*cos(2*pi*fc*tcentre)}
 .param tank_vc0={duty*vdd-20*swing*sin(2*pi*fc*tcentre)}
-.param rail_init=4.2 hold_init=1.5 ok_init=1 delay_guess=10n pi=3.141592653589793
+.param rail_init=4.2 hold_init=1.65 ok_init=1 delay_guess=10n pi=3.141592653589793

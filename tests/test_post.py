@@ -47,3 +47,56 @@ def test_fast_figures_from_known_waveforms(monkeypatch, tmp_path, capsys):
     assert "switch_node_power_mw = 22.5\n" in out
     assert "driver_loss_mw = 4.18\n" in out
     assert "rail_min_v = 4.2\n" in out
+
+
+def function_raw(path, period=250e-9, periods=8, rail=4.2):
+    time = np.linspace(0, periods * period, periods * 2000 + 1)
+    phase = np.mod(time, period)
+    pwm = np.where(phase < period / 2, 1.8, 0.0)
+    sw = np.where((phase > 10e-9) & (phase < period / 2 + 10e-9), 5.0, 0.0)
+    write_raw(path, {"time": time, "v(pwm)": pwm, "v(sw)": sw, "v(xdut.bst)": sw + rail,
+                     "v(xdut.ok)": 0 * time + 5.0})
+
+
+def test_function_needs_the_range(monkeypatch, tmp_path):
+    function_raw(tmp_path / "function.raw")
+    monkeypatch.setenv("SIGNOFF_VDD", "5")
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
+    monkeypatch.delenv("SIGNOFF_RANGE_FAST", raising=False)
+    assert post.main(["post", "function", str(tmp_path)]) == 1
+    monkeypatch.setenv("SIGNOFF_RANGE_FAST", "2")
+    assert post.main(["post", "function", str(tmp_path)]) == 1
+
+
+def test_function_figures_from_known_waveforms(monkeypatch, tmp_path, capsys):
+    function_raw(tmp_path / "function.raw", rail=4.25)
+    monkeypatch.setenv("SIGNOFF_VDD", "5")
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
+    monkeypatch.setenv("SIGNOFF_RANGE_FAST", "1")
+    assert post.main(["post", "function", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "bad_cycles = 0\n" in out
+    assert "ok_falls = 0\n" in out
+    assert "rail_min_v = 4.25\n" in out and "rail_max_v = 4.25\n" in out
+
+
+def test_startup_prints_rise_only_from_an_empty_rail(monkeypatch, tmp_path, capsys):
+    time = np.linspace(0, 4e-6, 40001)
+    zero = 0 * time
+    en = np.where(time > 0.2e-6, 1.8, 0.0)
+    rail = 4.2 * (1 - np.exp(-np.clip(time - 0.2e-6, 0, None) / 0.5e-6))
+    columns = {"time": time, "en": en, "sw": zero, "xdut.bst": rail, "i(vpvdd)": zero - 0.001,
+               "xdut.xps.hg0": zero, "xdut.lg0": zero + 5.0}
+    write_raw(tmp_path / "startup_run.raw", columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "5")
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    # 90% of the final value 2.303 time constants after EN
+    t90 = float(out.split("rail_t90_us = ")[1].split()[0])
+    assert t90 == pytest.approx(1.151, rel=0.01)
+    assert "overlap_ns = 0\n" in out
+    columns["xdut.bst"] = zero + 4.2
+    write_raw(tmp_path / "startup_run.raw", columns)
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    assert "rail_t90_us" not in capsys.readouterr().out
