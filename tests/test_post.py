@@ -5,6 +5,13 @@ from conftest import write_raw
 from ostler import post
 
 
+@pytest.fixture
+def supplies(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "5")
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
+    return monkeypatch
+
+
 def test_rail_rise_time_known():
     time = np.linspace(0, 10e-6, 10001)
     rail = 4.2 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6))
@@ -24,13 +31,11 @@ def test_missing_supply_fails(monkeypatch, tmp_path):
     assert post.main(["post", "fast", str(tmp_path)]) == 1
 
 
-def test_missing_raw_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_VDD", "5")
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
+def test_missing_raw_fails(supplies, tmp_path):
     assert post.main(["post", "function", str(tmp_path)]) == 1
 
 
-def test_fast_figures_from_known_waveforms(monkeypatch, tmp_path, capsys):
+def test_fast_figures_from_known_waveforms(supplies, tmp_path, capsys):
     time = np.linspace(0, 5e-6, 100001)
     zero = 0 * time
     sw = np.where(np.mod(time, 250e-9) < 125e-9, 5.0, 0.0)
@@ -38,8 +43,6 @@ def test_fast_figures_from_known_waveforms(monkeypatch, tmp_path, capsys):
         "time": time, "v(pwm)": zero, "v(sw)": sw, "i(vsense)": zero + 0.009,
         "i(vpvdd)": zero - 0.009, "i(vvddh)": zero - 0.0008, "i(vvddl)": zero - 0.0001,
         "v(xdut.bst)": sw + 4.2})
-    monkeypatch.setenv("SIGNOFF_VDD", "5")
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
     assert post.main(["post", "fast", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     # 22.5 mW out of 45 + 4 + 0.18 mW in
@@ -58,21 +61,17 @@ def function_raw(path, period=250e-9, periods=8, rail=4.2):
                      "v(xdut.ok)": 0 * time + 5.0})
 
 
-def test_function_needs_the_range(monkeypatch, tmp_path):
+def test_function_needs_the_range(supplies, tmp_path):
     function_raw(tmp_path / "function.raw")
-    monkeypatch.setenv("SIGNOFF_VDD", "5")
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
-    monkeypatch.delenv("SIGNOFF_RANGE_FAST", raising=False)
+    supplies.delenv("SIGNOFF_RANGE_FAST", raising=False)
     assert post.main(["post", "function", str(tmp_path)]) == 1
-    monkeypatch.setenv("SIGNOFF_RANGE_FAST", "2")
+    supplies.setenv("SIGNOFF_RANGE_FAST", "2")
     assert post.main(["post", "function", str(tmp_path)]) == 1
 
 
-def test_function_figures_from_known_waveforms(monkeypatch, tmp_path, capsys):
+def test_function_figures_from_known_waveforms(supplies, tmp_path, capsys):
     function_raw(tmp_path / "function.raw", rail=4.25)
-    monkeypatch.setenv("SIGNOFF_VDD", "5")
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
-    monkeypatch.setenv("SIGNOFF_RANGE_FAST", "1")
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
     assert post.main(["post", "function", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "bad_cycles = 0\n" in out
@@ -80,7 +79,7 @@ def test_function_figures_from_known_waveforms(monkeypatch, tmp_path, capsys):
     assert "rail_min_v = 4.25\n" in out and "rail_max_v = 4.25\n" in out
 
 
-def test_startup_prints_rise_only_from_an_empty_rail(monkeypatch, tmp_path, capsys):
+def test_startup_prints_rise_only_from_an_empty_rail(supplies, tmp_path, capsys):
     time = np.linspace(0, 4e-6, 40001)
     zero = 0 * time
     en = np.where(time > 0.2e-6, 1.8, 0.0)
@@ -88,8 +87,6 @@ def test_startup_prints_rise_only_from_an_empty_rail(monkeypatch, tmp_path, caps
     columns = {"time": time, "en": en, "sw": zero, "xdut.bst": rail, "i(vpvdd)": zero - 0.001,
                "xdut.xps.hg0": zero, "xdut.lg0": zero + 5.0}
     write_raw(tmp_path / "startup_run.raw", columns)
-    monkeypatch.setenv("SIGNOFF_VDD", "5")
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
     assert post.main(["post", "startup", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     # 90% of the final value 2.303 time constants after EN
