@@ -115,11 +115,17 @@ Slow sample settling
 Floating up-packet gate
    The pull-ups of the two up-packet NAND gates had their gates on STEPB while the series nmos used STEP. With the rail below the threshold the gate output floated between step pulses and fought the nmos during them, so up packets leaked in at random and the loop settled about 0.3 V low at ss_hot. The pull-ups now take STEP. It was found while uvlo was drawn.
 
+Pump held down at an empty rail
+   From an empty CBOOT the rail rose by only about 0.25 V per microsecond after BGOOD (startup bench at ss_hot, fast range: 0.59 V after 4 us). With BST near 0 V, the device that holds PG at BST outside LON (gate at VDDH) is fully on, and the pump, now 1.35 pF behind a 10 um pull-up, cannot lift PG against it. The intended fix is to turn that device off while the pump is driven (its gate from PDB instead of VDDH); it is not made yet, so rail_startup stays open.
+
+Stress at the freewheeling peak
+   The soa runs at 25% and 75% duty (5.25 V) give |Vgs| of 7.0 to 9.1 V on the last device of the PG-to-BST diode stack, whose inner nodes float while SW is high and BST reaches up to 12.2 V, and |Vgd| and |Vds| up to 10.9 V on inner nodes of the series pfets of the packet logic in uvlo, which float between step pulses and are driven below VSS by the gate edges. SW rises up to about 7.7 V above ground at 25% duty in the fast range at ss_cold. The diode stack is no longer needed with the replica clamp, and the packet logic needs gates whose stacks have no floating node; both are open.
+
 Whole circuit
 -------------
 
 Enable transient does not complete
-   The startup bench first preset the tank for steady switching while the driver was still held off, so the free-running load drove SW through the body diodes and ngspice crawled with femtosecond steps about 0.6 us into the run. With the load at rest, as it is at enable, the run stops 47 ns in with "timestep too small" on EN_H, still with EN low. The cause is not found yet, so the startup and poweron rows have no value and stand in signoff/pending.
+   The startup bench first preset the tank for steady switching while the driver was still held off, so the free-running load drove SW through the body diodes and ngspice crawled with femtosecond steps about 0.6 us into the run. With the load at rest, as it is at enable, the run stopped 47 ns in with "timestep too small" on EN_H, still with EN low. The preset held BST at 0 V while the operating point left SW at 0.245 V, so BST followed SW below ground through CBOOT. Every whole-circuit bench now presets SW at 0 V together with BST, and the enable runs complete (see the pump note above for what they show).
 
 Simulation time
    With a maximum step of 20 ps every whole-circuit microsecond took about eight minutes. A maximum step of 0.5 ns, KLU and loosened tolerances (reltol 2e-3, abstol 1e-10, vntol 5e-6) bring it to about one minute, and moved the dead time by under 0.1 ns in the spread bench at tt.

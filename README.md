@@ -34,7 +34,7 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` netlists the schematics and runs the whole circuit at the typical corner (efficiency and driver loss in the fast range, efficiency in the low range, and the function bench over five duty cycles in each range), printing its figures. `make test` netlists the schematics from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the open items of signoff/pending. `make trim RANGE=fast` (or `RANGE=low`) is the production trim: it sweeps the eight dead-time codes at 27 C, prints the dead time against code and writes the chosen code to build/trim/RANGE.code.
+`make typ` netlists the schematics and runs the whole circuit at the typical corner (efficiency and driver loss in the fast range, efficiency in the low range, and the function bench over five duty cycles in each range), twelve runs side by side, and prints each figure with its row's verdict. Its last line names the rows that missed; it fails only when a run could not simulate. It took 5 minutes on eight cores while the rail loop was designed. `make test` netlists the schematics from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the open items of signoff/pending. `make trim RANGE=fast` (or `RANGE=low`) is the production trim: it sweeps the eight dead-time codes at 27 C, prints the dead time against code and writes the chosen code to build/trim/RANGE.code.
 
 The project needs `signoff`, the sign-off tool of this workplace, besides ngspice 45, xschem and the SKY130 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
 
@@ -81,7 +81,7 @@ Over ten mismatch samples at tt the rail bench (fast 25% and 95%, low 95%) spans
 
 ## Verification
 
-The sign-off runs every bench at the four corners of the locked limits (tt at 5.0 V and 27 C; ss_cold and ss_hot at 4.5 V, -40 and 85 C with high resistance and capacitance; ff_cold at 5.25 V and -40 C with low resistance and capacitance), the soa bench at 5.25 V, and the rail and spread benches over fixed-seed mismatch samples at tt. Every deck runs ngspice on one thread with `klu reltol=2e-3 abstol=1e-10 vntol=5e-6`. The whole-circuit decks preset CBOOT, the tank current and the tank capacitor voltage at t = 0 for their duty and range, so that they settle within a few carrier periods, and measure whole periods after that.
+The sign-off runs every bench at the four corners of the locked limits (tt at 5.0 V and 27 C; ss_cold and ss_hot at 4.5 V, -40 and 85 C with high resistance and capacitance; ff_cold at 5.25 V and -40 C with low resistance and capacitance), the soa bench at 5.25 V, and the rail and spread benches over fixed-seed mismatch samples at tt. The function and soa decks take range_fast and duty as parameters and run one transient each, so signoff runs the cases side by side. Every deck runs ngspice on one thread with `klu reltol=2e-3 abstol=1e-10 vntol=5e-6`. The steady-state decks preset at t = 0, from an estimate of their settled values: SW at 0 V with CBOOT at 4.2 V across the plates, the tank current and capacitor voltage for their duty and range, the hold capacitor of the rail loop at 1.65 V, the rail samples near VREF and the OK latch set. They settle for a few carrier periods and measure whole periods after that. The startup and poweron decks start with the OK latch clear and the load at rest.
 
 | Figure | Definition used by the post scripts |
 |---|---|
@@ -89,11 +89,12 @@ The sign-off runs every bench at the four corners of the locked limits (tt at 5.
 | bad cycles | periods from one PWM rise to the next without exactly one SW pulse above 90% of VDDH, back below 10%, with its width at VDDH/2 within 10 ns of the input's |
 | dead time | from the last off-going gate-source voltage of the active segments falling through 0.5 V to the first on-going one rising through it, so segments 1 to 3 count in the fast range |
 | rail droop | highest rail in the low phase less the rail at the end of the next high phase |
-| stress | largest \|Vgs\|, \|Vgd\| and \|Vds\| of every MOSFET of the flattened netlist over four runs (both ranges at 10% and 90% duty, EN falling in the 90% runs), code 0 |
+| stress | largest \|Vgs\|, \|Vgd\| and \|Vds\| of every MOSFET of the flattened netlist in each soa run (both ranges at 25% and 75% duty, EN falling mid-cycle in the 75% runs), code 0; the same script prints the stress of the startup runs |
+| rail at 90% | from the rise of EN until the rail last crosses 90% of its value at the end of the run, from an empty CBOOT |
 
 The trim bench is a command (`python3 -m ostler.trim signoff`): it sweeps the eight codes at 27 C in each range, picks the code whose mean dead time is nearest 2.5 ns, and reruns that code and codes 0 and 7 at the corner's temperature. The chosen codes are 3 (fast) and 1 (low) at the slow corners, 3 and 1 at tt, and 6 and 4 at ff_cold. `make trim RANGE=fast` runs the same sweep at tt and writes build/trim/fast.code.
 
-The startup and poweron benches do not complete yet. From an empty CBOOT with the load at rest, ngspice stops 47 ns into the enable transient with "timestep too small" on EN_H, and the supply-ramp runs do not finish within their two-minute bound. Their rows have no value and are listed in signoff/pending. The start-up behaviour with both latches forced set was checked only in the hs_driver block testbench (bench/block/hs_driver.sp), which gave no overlap of the segment-0 gates.
+The rail loop is a sampled bang-bang loop, so it has no phase margin to show: its proof is the limit cycle and the transient benches of a duty step, a RANGE change, EN falling and rising and the 100 kHz tone, which are not built yet (signoff/pending). The SETPOINT driver is a pfet source follower with no feedback loop, so the stability bench still covers the bandgap and IBIAS loops only. The block testbenches of hs_driver and uvlo drove the STOP signal of the first cut and were removed with it; level_shifter and nonoverlap keep theirs (`make block BENCH=level_shifter`).
 
 ### CPU per bench
 
@@ -117,4 +118,4 @@ The whole sign-off took 43 minutes on eight cores, against the 30 minutes aimed 
 
 ### Unit tests
 
-`python3 -m pytest tests` runs the tests of the raw-file reader, the measurements (known pulse trains for bad cycles, delay and dead time with the worst segment in either order, efficiency of known powers, rail extremes and droop), the stress script (a known maximum, overstress of either sign, drain and source told apart, the worst run in either order, a missing node, a missing or garbled raw file), the post script and the trim choice (unequal codes in both orders, an unknown range that writes nothing).
+`python3 -m pytest tests` runs the tests of the raw-file reader, the measurements (known pulse trains for bad cycles, delay and dead time with the worst segment in either order, efficiency of known powers, rail extremes and droop), the stress script (a known maximum, overstress of either sign, drain and source told apart, the worst run in either order, the choice of raw files, a missing node, a missing or garbled raw file), the post scripts (known waveforms for the fast, function and startup benches, a missing or garbled range, a missing supply or raw file) and the trim choice (unequal codes in both orders, an unknown range that writes nothing).
