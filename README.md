@@ -52,32 +52,32 @@ level_shifter, nonoverlap, hs_driver and power_stage are xschem schematics in xs
 
 ## Results
 
-Schematic figures from the sign-off run of the configuration signoff/ostler_gate.toml (`make test`), on the five leaf netlists with their estimated wire loads. The layout of power_stage is not drawn yet, so no figure is extracted. Rows in bold are not met and stand in signoff/pending.
+Schematic figures from the sign-off run of signoff/ostler_gate.toml on commit 15ce086 (`make test` inside `.ci/run` on a fresh clone, eight cores, 65 minutes), on the five leaf netlists with their estimated wire loads. The layout of power_stage is not drawn yet, so no figure is extracted. Rows in bold are not met and stand in signoff/pending. The function, rail and soa figures are the worst over both ranges and the duties of each row.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| efficiency, fast range (%) | at least 85 | 95.1 | 95.5 | 94.8 | 95.3 |
-| efficiency, low range (%) | at least 85 | 93.2 | 94.1 | 93.0 | 93.4 |
-| driver loss, fast range (mW) | at most 10 at tt | 1.46 | 1.07 | 1.14 | 1.65 |
+| efficiency, fast range (%) | at least 85 | 94.1 | 94.8 | 93.9 | 94.7 |
+| efficiency, low range (%) | at least 85 | 92.3 | 93.4 | 91.9 | 92.7 |
+| driver loss, fast range (mW) | at most 10 at tt | 1.94 | | | |
 | bad cycles, both ranges, 5% to 95% duty | 0 | 0 | 0 | 0 | 0 |
-| floating rail, lowest (V) | at least 4.0 | 4.30 | 4.16 | 4.30 | 4.22 |
-| **floating rail, highest (V)** | at most 4.4 | **4.98** | **4.52** | **4.52** | **5.24** |
-| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | **7.54** | **7.74** | **7.56** | **7.57** |
-| largest \|Vgd\| at 5.25 V (V) | at most 10.5 | 7.53 | 7.75 | 7.55 | 7.57 |
-| largest \|Vds\| at 5.25 V (V) | at most 10.5 | 7.54 | 7.74 | 7.56 | 7.57 |
-| BST, highest at 5.25 V (V) | printed | 11.08 | 11.18 | 11.03 | 11.11 |
-| dead time after trim, shortest (ns) | at least 1.0 | 2.32 | 1.93 | 2.23 | 2.19 |
-| dead time after trim, longest (ns) | at most 4.0 | 2.79 | 2.84 | 3.24 | 2.64 |
-| dead time at codes 0 and 7, fast range (ns) | printed | 1.88, 3.34 | 1.55, 2.78 | 1.82, 3.22 | 1.60, 2.82 |
-| delay, fast range (ns) | at most 15 | 6.05 | 6.31 | 7.48 | 5.26 |
-| **rail at 90% after enable (us)** | at most 10 | **no value** | **no value** | **no value** | **no value** |
-| **switch node follows after a slow ramp (us)** | at most 20 | **no value** | **no value** | **no value** | **no value** |
-| phase margin, bandgap and IBIAS loops (deg) | at least 45 | 80.0 | 80.7 | 80.9 | 78.6 |
+| **floating rail, lowest (V)** | at least 4.0 | 4.03 | 4.10 | **3.89** | 4.12 |
+| **floating rail, highest (V)** | at most 4.4 | 4.38 | 4.30 | 4.19 | **4.48** |
+| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | **8.58** | **9.07** | **8.22** | **7.42** |
+| **largest \|Vgd\| at 5.25 V (V)** | at most 10.5 | 9.84 | **10.92** | 9.34 | 10.24 |
+| **largest \|Vds\| at 5.25 V (V)** | at most 10.5 | 9.63 | **10.70** | 9.17 | 10.01 |
+| BST, highest at 5.25 V (V) | printed | 12.01 | 12.21 | 11.52 | 10.44 |
+| dead time after trim, shortest (ns) | at least 1.0 | 2.44 | 1.82 | 2.18 | time-out |
+| dead time after trim, longest (ns) | at most 4.0 | 2.67 | 2.72 | 3.04 | time-out |
+| dead time at codes 0 and 7, fast range (ns) | printed | 1.98, 3.39 | 1.58, 2.78 | 1.89, 3.27 | 1.57, 2.80 |
+| delay, fast range (ns) | at most 15 | 6.08 | 6.20 | 7.35 | time-out |
+| **rail at 90% after enable (us)** | at most 10 | **time-out** | **time-out** | **no value** | **time-out** |
+| **switch node follows after a slow ramp (us)** | at most 20 | **time-out** | **time-out** | **time-out** | **time-out** |
+| phase margin, bandgap and IBIAS loops (deg) | at least 45 | 75.2 | 76.4 | 76.6 | 73.2 |
 | high-side on-resistance (ohm), stretch | at most 4 at ss_hot | | | 1.88 | |
-| **rail droop over one high-side phase (V)**, own row | at most 0.08 | **0.121** | **0.103** | **0.096** | **0.152** |
+| **rail droop over one high-side phase (V)**, own row | at most 0.08 | 0.074 | 0.060 | 0.061 | **0.088** |
 | falls of OK in operation, own row | 0 | 0 | 0 | 0 | 0 |
 
-Over ten mismatch samples at tt the rail bench (fast 25% and 95%, low 95%) spans 4.77 to 5.00 V, so the lowest value meets its row and the highest misses it. The dead time at code 4 over twenty mismatch samples at tt has a 3-sigma spread of 1.75 ns (stretch row, printed). The timing model (pulse-width error against the transistors, THD of the 100 kHz tone) is not built, so those two rows have no value.
+In the function bench the rail stays within 4.03 to 4.38 V at tt and 4.10 to 4.30 V at ss_cold over both ranges and every duty. In the fast range it sits low at ss_hot (3.89 to 4.14 V) and high at ff_cold (up to 4.48 V at 75% duty), because the sampled threshold moves with corner and duty (design notes, rail loop). Over ten mismatch samples at tt the rail bench (fast 25% and 95%, low 95%) spans 4.06 to 4.38 V, so both mismatch rows are met. The soa run at ss_cold in the low range at 75% duty with EN falling did not finish in 30 minutes, and the trim at ff_cold did not finish in 30 minutes (its limit is now an hour). From an empty CBOOT the rail rises only about 0.25 V per microsecond (0.59 V after 4 us at ss_hot, where the run ended with that error), and the other enable and supply-ramp runs did not finish in their 12 and 15 minutes; the cause is in the design notes. The dead time at code 4 gave values in 18 of 20 mismatch samples at tt; two samples stopped with a gate that did not switch within 40 ns, so the 3-sigma spread (stretch row) is not reported. The timing model (pulse-width error against the transistors, THD of the 100 kHz tone) is not built, so those two rows have no value.
 
 ## Verification
 
@@ -98,23 +98,23 @@ The rail loop is a sampled bang-bang loop, so it has no phase margin to show: it
 
 ### CPU per bench
 
-Measured in the sign-off run above, with eight runs in parallel on eight cores, so each figure is the wall time of one single-threaded run under full load. The first whole-circuit deck, the fast bench at ss_cold, took 247 s for 3 us of simulated time.
+Measured in the sign-off run above, with eight runs in parallel on eight cores, so each figure is the wall time of single-threaded runs under full load, taken from the files of each run folder. A time-out is counted at its limit.
 
-| Bench | Runs | Simulated | Plan's estimate, one corner | Measured, ss_cold |
+| Bench | Runs, four corners | Simulated per run | Median per run | All runs |
 |---|---|---|---|---|
-| fast | 1 | 3 us | 0.5 min | 4.1 min |
-| low | 1 | 6 us | 0.5 min | 4.3 min |
-| function | 10 | 26 us | 3 min | 22 min |
-| rail | 3 | 6 us | 1 min | 5.3 min (tt, per sample) |
-| soa | 4 | 12.5 us | 2 min | 10.2 min |
-| trim | 20 | 16.5 us | 3 min | 18.5 min |
-| startup | 2 | 11 us | 1.5 min | time-out after 2 min |
-| poweron | 2 | 31 us | 3 min | time-out after 2 min |
-| stability | .ac | | 0.1 min | 2 s |
-| ron | 1 | 1 us | 0.2 min | 0.5 min (ss_hot) |
-| spread | 1 | 0.75 us | 0.1 min | 1.1 min (tt, per sample) |
+| fast | 4 | 3 us | 4.3 min | 17 min |
+| low | 4 | 6 us | 4.5 min | 18 min |
+| function | 40 | 2 to 3.2 us | 2.3 min | 94 min |
+| rail | 10 samples at tt | 6 us | 5.8 min | 57 min |
+| soa | 16 | 1.25 to 5 us | 2.3 min | 45 min and one time-out at 30 min |
+| trim | 4 commands of 20 runs | 16.5 us | 18.2 min | 70 min and one time-out at 30 min |
+| startup | 16 | 3 to 8 us | | time-outs at 12 min, run stop time wrong in 8 |
+| poweron | 4 | 11 us | | time-outs at 15 min |
+| stability | 4 | .ac | 0.1 min | 0.3 min |
+| ron | 1 | 1 us | 0.7 min | 0.7 min |
+| spread | 20 samples at tt | 0.75 us | 1.2 min | 25 min |
 
-The whole sign-off took 43 minutes on eight cores, against the 30 minutes aimed at, with the function and trim benches of each corner as the critical path. The plan's rates were about eight times too optimistic: a whole-circuit time step costs about 2 ms of device evaluation for the 450 transistors, and every carrier edge takes several hundred steps.
+The whole sign-off took 65 minutes on eight cores (463 CPU-minutes), against the 30 minutes and 240 CPU-minutes aimed at, so ci_time stays in signoff/pending. The levers of the budget (the largest time step, shorter windows from a good preset, fewer microseconds in the slow-ramp run) have not been measured one by one yet.
 
 ### Unit tests
 
