@@ -86,22 +86,22 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - Fast bench at tt, 50% duty: PG rose to 8.6 V, the switch charged CBOOT toward VDDH and the rail reached 4.98 V (5.24 V at ff_cold).
      - serious
      - The clamped pump and the sampled set-point loop: PG is clamped at two replica thresholds above SETPOINT, the rail is sampled across the CBOOT plates in a window after each recharge, and SETPOINT moves by one packet a period.
-     - function bench at the four corners (rail_min, rail_max), rail bench over mismatch, soa bench. See the results in the README.
+     - function bench at the four corners (rail_min, rail_max) and rail bench over mismatch, in the sign-off run of the README: 4.03 to 4.38 V at tt and 4.10 to 4.30 V at ss_cold over every duty and both ranges; 3.89 V at ss_hot and 4.48 V at ff_cold in the fast range, so both rows stay open; 4.06 to 4.38 V over ten mismatch samples at tt (met).
    * - FC-2
      - Startup bench at tt: the operating point left SW at 0.245 V with BST held at 0 V, and the run collapsed at 47 ns.
      - serious
      - Every whole-circuit bench presets SW at 0 V together with BST, so the rail is set across the plates.
-     - startup and poweron benches at every corner (rail_startup, startup, startup_overlap).
+     - startup and poweron benches at every corner (rail_startup, startup, startup_overlap). The enable run at ss_hot completes but the rail rises only 0.59 V in 4 us (design notes, pump held down at an empty rail); the other runs did not finish in their limits. Open.
    * - FC-3
      - The soa bench ran at 10% and 90% duty, away from the largest freewheeling current.
      - moderate
      - The soa deck runs one case a run at 25% and 75% duty in both ranges at 5.25 V, with EN falling mid-cycle above 50%.
-     - soa bench at every corner (soa_vgs, soa_vgd, soa_vds).
+     - soa bench at every corner: |Vgs| 7.4 to 9.1 V, |Vgd| up to 10.9 V and |Vds| up to 10.7 V at ss_cold, from floating inner nodes of two stacks (design notes, stress at the freewheeling peak). Open.
    * - FC-4
      - make typ ran the ten function cases one after another and stopped with make's error when a row missed.
      - moderate
      - The function and soa decks take range_fast and duty as parameters, one transient each, so signoff runs the cases in parallel. make typ reports the missed rows and fails only when a run could not simulate.
-     - make typ at tt on eight cores took 5 minutes while the loop was designed.
+     - make typ at tt on eight cores took 5 minutes while the loop was designed. The sign-off run used eight cores for most of its 65 minutes.
    * - FC-5
      - The schematics were written by a script and had no wires.
      - moderate
@@ -116,7 +116,7 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - The first sign-off took 330 CPU-minutes.
      - moderate
      - Parallel runs, and the levers of the CPU budget measured one by one.
-     - the sign-off run in the README. The levers have not been measured one by one yet.
+     - the sign-off run in the README: 65 minutes and 463 CPU-minutes. The levers have not been measured one by one yet. Open (ci_time).
    * - RV-1
      - A duty step moved the follower's end point faster than 15 mV steps follow.
      - serious
@@ -131,7 +131,7 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - The droop was 0.12 V at tt against a budget of 0.08 V.
      - moderate
      - The droop is almost all the step at the rise of SW (gate charge of the segments), so CBOOT is 160 cells (290 pF).
-     - fast bench (rail_droop).
+     - fast bench (rail_droop): 0.074 V at tt, 0.060 and 0.061 V at the slow corners, 0.088 V at ff_cold. Open at ff_cold.
    * - RV-4
      - The loop wound up while VDDH rose.
      - moderate
@@ -146,7 +146,7 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - The held taps ride on SW, so I*Ron of the low side at the sample would move the rail by about 3.5 times its value.
      - serious
      - Already in the circuit as built: SW is sampled in the same window, level shifted like VSS, and each comparator's second input pair subtracts it. The description given to the reviewer left this out.
-     - function bench at 25% and 75% duty, where the load current at the sample is largest.
+     - function bench at 25% and 75% duty, where the load current at the sample is largest: at tt the rail spans 4.06 to 4.27 V at 25% and 4.15 to 4.38 V at 75% over both ranges. The SW sample had to be level shifted first (design notes, switch node sample below VSS).
    * - RL-2
      - The clamp did not bound PG's peak, so at tt and ff the rail ended above 4.3 V at any SETPOINT.
      - serious
