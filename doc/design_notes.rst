@@ -110,7 +110,7 @@ Divider load during a long LON
    A divider that conducted for the whole of LON drew about 85 uA from CBOOT after the recharge had ended, which took 0.36 V off the rail every period in the low range at 5% duty. The divider now conducts only during a 3.9 ns sense window from the rise of LON, and the taps are sampled at its end.
 
 Slow sample settling
-   In the 3.9 ns window the samples settle with a time constant of about 1.5 ns after the kick from the tap clamps, so each sample keeps part of the one before and the first periods after a start read high. The divider is 20 kohm, the clamps 4 um and the sample switches 2 um. The remaining offset is the same at every duty and is trimmed out by the divider ratio at tt; the threshold moves with it over corners.
+   In the 3.9 ns window the samples settle with a time constant of about 1.5 ns after the kick from the tap clamps, so each sample keeps part of the one before and the first periods after a start read high. The divider is 20 kohm, the clamps 4 um and the sample switches 2 um. The window is now eight inverters long (about 5 ns), and the SW follower runs at 18 uA so that its sample recovers from -Vf at duties below 50%. The remaining offset is trimmed out by the divider ratio at tt, but it moves with corner and duty: in the sign-off run the rail peaks near 4.12 V at ss_hot and near 4.38 to 4.48 V at ff_cold in the fast range, so rail_min and rail_max stay open.
 
 Floating up-packet gate
    The pull-ups of the two up-packet NAND gates had their gates on STEPB while the series nmos used STEP. With the rail below the threshold the gate output floated between step pulses and fought the nmos during them, so up packets leaked in at random and the loop settled about 0.3 V low at ss_hot. The pull-ups now take STEP. It was found while uvlo was drawn.
