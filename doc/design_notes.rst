@@ -127,5 +127,8 @@ Whole circuit
 Enable transient does not complete
    The startup bench first preset the tank for steady switching while the driver was still held off, so the free-running load drove SW through the body diodes and ngspice crawled with femtosecond steps about 0.6 us into the run. With the load at rest, as it is at enable, the run stopped 47 ns in with "timestep too small" on EN_H, still with EN low. The preset held BST at 0 V while the operating point left SW at 0.245 V, so BST followed SW below ground through CBOOT. Every whole-circuit bench now presets SW at 0 V together with BST, and the enable runs complete (see the pump note above for what they show).
 
+Operating point with the high side on
+   Presetting SW at 0 V in every steady-state bench removed the collapse at enable, but where the operating point comes out with the high side on, the preset holds SW against it. In the trim sweep at ff_cold (low range, code 5, 27 C) the operating point drew 0.66 A from PVDD, and the run then crawled past its 60-minute limit, so the trim rows have no value at ff_cold. The preset has to come with a defined state of the floating latches (reset), which is not done yet.
+
 Simulation time
    With a maximum step of 20 ps every whole-circuit microsecond took about eight minutes. A maximum step of 0.5 ns, KLU and loosened tolerances (reltol 2e-3, abstol 1e-10, vntol 5e-6) bring it to about one minute, and moved the dead time by under 0.1 ns in the spread bench at tt.
