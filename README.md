@@ -77,7 +77,7 @@ Schematic figures from the sign-off run of signoff/ostler_gate.toml on commit 15
 | **rail droop over one high-side phase (V)**, own row | at most 0.08 | 0.074 | 0.060 | 0.061 | **0.088** |
 | falls of OK in operation, own row | 0 | 0 | 0 | 0 | 0 |
 
-In the function bench the rail stays within 4.03 to 4.38 V at tt and 4.10 to 4.30 V at ss_cold over both ranges and every duty. In the fast range it sits low at ss_hot (3.89 to 4.14 V) and high at ff_cold (up to 4.48 V at 75% duty), because the sampled threshold moves with corner and duty (design notes, rail loop). Over ten mismatch samples at tt the rail bench (fast 25% and 95%, low 95%) spans 4.06 to 4.38 V, so both mismatch rows are met. The soa run at ss_cold in the low range at 75% duty with EN falling did not finish in 30 minutes, and the trim at ff_cold did not finish in 30 minutes (its limit is now an hour). From an empty CBOOT the rail rises only about 0.25 V per microsecond (0.59 V after 4 us at ss_hot, where the run ended with that error), and the other enable and supply-ramp runs did not finish in their 12 and 15 minutes; the cause is in the design notes. The dead time at code 4 gave values in 18 of 20 mismatch samples at tt; two samples stopped with a gate that did not switch within 40 ns, so the 3-sigma spread (stretch row) is not reported. The timing model (pulse-width error against the transistors, THD of the 100 kHz tone) is not built, so those two rows have no value.
+In the function bench the rail stays within 4.03 to 4.38 V at tt and 4.10 to 4.30 V at ss_cold over both ranges and every duty. In the fast range it sits low at ss_hot (3.89 to 4.14 V) and high at ff_cold (up to 4.48 V at 75% duty), because the sampled threshold moves with corner and duty (design notes, rail loop). Over ten mismatch samples at tt the rail bench (fast 25% and 95%, low 95%) spans 4.06 to 4.38 V, so both mismatch rows are met. The soa run at ss_cold in the low range at 75% duty with EN falling did not finish in 30 minutes, and the trim at ff_cold did not finish in 30 minutes. With an hour in a second run (commit 4114c34) the trim at ff_cold still stalled, on a run whose operating point holds SW at 0 V with the high side on (design notes). In that second run the enable runs with both latches forced set gave 0.04 to 0.08 ns of overlap at tt and ss_cold in the low range, again from that preset. From an empty CBOOT the rail rises only about 0.25 V per microsecond (0.59 V after 4 us at ss_hot, where the run ended with that error), and the other enable and supply-ramp runs did not finish in their 12 and 15 minutes; the cause is in the design notes. The dead time at code 4 gave values in 18 of 20 mismatch samples at tt; two samples stopped with a gate that did not switch within 40 ns, so the 3-sigma spread (stretch row) is not reported. The timing model (pulse-width error against the transistors, THD of the 100 kHz tone) is not built, so those two rows have no value.
 
 ## Verification
 
