@@ -112,10 +112,10 @@ RAIL_CASES = [("1", FAST), ("2", FAST), ("3", LOW)]
 
 def bench_rail(folder, vdd, vddl):
     lowest, highest = np.inf, -np.inf
-    for name, setting in RAIL_CASES:
+    for name, case in RAIL_CASES:
         data = load(folder, f"rail_{name}.raw")
         low, high = measure.rail(data["time"], need(data, "xdut.bst"), need(data, "sw"),
-                                 setting["period"], setting["settle"] - 0.25e-6)
+                                 case["period"], case["settle"] - 0.25e-6)
         print(f"run {name}: rail {low:.3f} to {high:.3f} V")
         lowest, highest = min(lowest, low), max(highest, high)
     print(f"rail_min_v = {lowest:.4g}")
