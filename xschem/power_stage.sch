@@ -6,22 +6,10 @@ S {}
 E {}
 N -560 -1180 -280 -1180 {lab=VDDH}
 N -280 -1180 -280 -1130 {lab=VDDH}
-N -560 -1100 -440 -1100 {lab=PG}
-N -440 -1100 -320 -1100 {lab=PG}
-N -440 -1100 -440 -1080 {lab=PG}
-N -440 -1020 -440 -1000 {lab=VSS}
+N -560 -1100 -320 -1100 {lab=PG}
 N -280 -1100 -150 -1100 {lab=VSS}
 N -280 -1070 -280 -960 {lab=BST}
 N -560 -960 -280 -960 {lab=BST}
-N -280 -960 -40 -960 {lab=BST}
-N -40 -960 160 -960 {lab=BST}
-N 160 -960 360 -960 {lab=BST}
-N -40 -960 -40 -930 {lab=BST}
-N -40 -870 -40 -850 {lab=VSS}
-N 160 -960 160 -930 {lab=BST}
-N 160 -870 160 -850 {lab=SW}
-N 360 -960 360 -930 {lab=BST}
-N 360 -870 360 -850 {lab=VSS}
 N -360 -710 -360 -690 {lab=BST}
 N -360 -690 -360 -660 {lab=BST}
 N -360 -630 -360 -600 {lab=HG1}
@@ -32,16 +20,13 @@ N -400 -660 -400 -600 {lab=HIN1}
 N -400 -600 -400 -540 {lab=HIN1}
 N -560 -600 -400 -600 {lab=HIN1}
 N -360 -600 -220 -600 {lab=HG1}
-N -220 -600 -80 -600 {lab=HG1}
-N -80 -600 0 -600 {lab=HG1}
+N -220 -600 0 -600 {lab=HG1}
 N 0 -600 0 -760 {lab=HG1}
 N -220 -600 -220 -570 {lab=HG1}
 N -220 -510 -220 -490 {lab=SW}
 N -220 -490 -220 -480 {lab=SW}
 N -240 -540 -240 -490 {lab=SW}
 N -240 -490 -220 -490 {lab=SW}
-N -80 -600 -80 -570 {lab=HG1}
-N -80 -510 -80 -480 {lab=SW}
 N 120 -710 120 -690 {lab=BST}
 N 120 -690 120 -660 {lab=BST}
 N 120 -630 120 -600 {lab=HG0}
@@ -54,15 +39,12 @@ N -560 -450 40 -450 {lab=HIN0}
 N 40 -450 40 -600 {lab=HIN0}
 N 40 -600 80 -600 {lab=HIN0}
 N 120 -600 320 -600 {lab=HG0}
-N 320 -600 440 -600 {lab=HG0}
-N 440 -600 560 -600 {lab=HG0}
+N 320 -600 560 -600 {lab=HG0}
 N 320 -600 320 -570 {lab=HG0}
 N 320 -510 320 -490 {lab=SW}
 N 320 -490 320 -420 {lab=SW}
 N 300 -540 300 -490 {lab=SW}
 N 300 -490 320 -490 {lab=SW}
-N 440 -600 440 -570 {lab=HG0}
-N 440 -510 440 -420 {lab=SW}
 N 0 -760 840 -760 {lab=HG1}
 N 840 -760 1140 -760 {lab=HG1}
 N 1140 -760 1440 -760 {lab=HG1}
@@ -76,8 +58,7 @@ N 600 -800 900 -800 {lab=PVDD}
 N 900 -800 1200 -800 {lab=PVDD}
 N 1200 -800 1500 -800 {lab=PVDD}
 N 1500 -800 1680 -800 {lab=PVDD}
-N 1680 -800 1840 -800 {lab=PVDD}
-N 1840 -800 1960 -800 {lab=PVDD}
+N 1680 -800 1960 -800 {lab=PVDD}
 N 600 -800 600 -630 {lab=PVDD}
 N 600 -600 600 -570 {lab=SW}
 N 600 -570 600 -420 {lab=SW}
@@ -92,15 +73,11 @@ N 1500 -600 1500 -570 {lab=SW}
 N 1500 -570 1500 -420 {lab=SW}
 N 1680 -800 1680 -770 {lab=PVDD}
 N 1680 -710 1680 -690 {lab=VSS}
-N 1840 -800 1840 -770 {lab=PVDD}
-N 1840 -710 1840 -690 {lab=VSS}
-N 320 -420 440 -420 {lab=SW}
-N 440 -420 600 -420 {lab=SW}
+N 320 -420 600 -420 {lab=SW}
 N 600 -420 900 -420 {lab=SW}
 N 900 -420 1200 -420 {lab=SW}
 N 1200 -420 1500 -420 {lab=SW}
-N 1500 -420 1680 -420 {lab=SW}
-N 1680 -420 1960 -420 {lab=SW}
+N 1500 -420 1960 -420 {lab=SW}
 N -360 -330 -360 -310 {lab=VDDH}
 N -360 -310 -360 -280 {lab=VDDH}
 N -360 -250 -360 -220 {lab=LG1}
@@ -111,16 +88,13 @@ N -400 -280 -400 -220 {lab=LIN1}
 N -400 -220 -400 -160 {lab=LIN1}
 N -560 -220 -400 -220 {lab=LIN1}
 N -360 -220 -220 -220 {lab=LG1}
-N -220 -220 -80 -220 {lab=LG1}
-N -80 -220 0 -220 {lab=LG1}
+N -220 -220 0 -220 {lab=LG1}
 N 0 -220 0 -380 {lab=LG1}
 N -220 -220 -220 -190 {lab=LG1}
 N -220 -130 -220 -110 {lab=VSS}
 N -220 -110 -220 -100 {lab=VSS}
 N -240 -160 -240 -110 {lab=VSS}
 N -240 -110 -220 -110 {lab=VSS}
-N -80 -220 -80 -190 {lab=LG1}
-N -80 -130 -80 -100 {lab=VSS}
 N 120 -330 120 -310 {lab=VDDH}
 N 120 -310 120 -280 {lab=VDDH}
 N 120 -250 120 -220 {lab=LG0}
@@ -134,8 +108,7 @@ N 40 -70 40 -220 {lab=LIN0}
 N 40 -220 80 -220 {lab=LIN0}
 N 120 -220 240 -220 {lab=LG0}
 N 240 -220 320 -220 {lab=LG0}
-N 320 -220 440 -220 {lab=LG0}
-N 440 -220 560 -220 {lab=LG0}
+N 320 -220 560 -220 {lab=LG0}
 N 240 -220 240 20 {lab=LG0}
 N 240 20 1960 20 {lab=LG0}
 N 320 -220 320 -190 {lab=LG0}
@@ -143,8 +116,6 @@ N 320 -130 320 -110 {lab=VSS}
 N 320 -110 320 -40 {lab=VSS}
 N 300 -160 300 -110 {lab=VSS}
 N 300 -110 320 -110 {lab=VSS}
-N 440 -220 440 -190 {lab=LG0}
-N 440 -130 440 -40 {lab=VSS}
 N 0 -380 840 -380 {lab=LG1}
 N 840 -380 1140 -380 {lab=LG1}
 N 1140 -380 1440 -380 {lab=LG1}
@@ -166,15 +137,11 @@ N 1200 -190 1200 -40 {lab=VSS}
 N 1500 -420 1500 -250 {lab=SW}
 N 1500 -220 1500 -190 {lab=VSS}
 N 1500 -190 1500 -40 {lab=VSS}
-N 1680 -420 1680 -260 {lab=SW}
-N 1680 -200 1680 -40 {lab=VSS}
-N 320 -40 440 -40 {lab=VSS}
-N 440 -40 600 -40 {lab=VSS}
+N 320 -40 600 -40 {lab=VSS}
 N 600 -40 900 -40 {lab=VSS}
 N 900 -40 1200 -40 {lab=VSS}
 N 1200 -40 1500 -40 {lab=VSS}
-N 1500 -40 1680 -40 {lab=VSS}
-N 1680 -40 1960 -40 {lab=VSS}
+N 1500 -40 1960 -40 {lab=VSS}
 C {ipin.sym} -560 -450 0 0 {name=p1 lab=HIN0}
 C {ipin.sym} -560 -600 0 0 {name=p2 lab=HIN1}
 C {ipin.sym} -560 -70 0 0 {name=p3 lab=LIN0}
@@ -197,25 +164,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefi
 C {lab_pin.sym} -150 -1100 0 1 {name=l4 lab=VSS}
 T {800 um, so a recharge ends within
 about 10 mV at 5% and 95% duty} -260 -1060 0 0 0.2 0.2 {}
-C {capa.sym} -440 -1050 0 0 {name=CPG m=1 value=20f}
-C {lab_pin.sym} -440 -1000 0 0 {name=l5 lab=VSS}
-T {wire load
-estimate} -430 -1005 0 0 0.2 0.2 {}
-C {capa.sym} -40 -900 0 0 {name=CBST m=1 value=50f}
-C {lab_pin.sym} -40 -850 0 0 {name=l6 lab=VSS}
-T {wire load
-estimate} -30 -845 0 0 0.2 0.2 {}
-C {capa.sym} 160 -900 0 0 {name=CDPW m=1 value=0.3p}
-C {lab_pin.sym} 160 -850 0 0 {name=l7 lab=SW}
-T {p-well to deep n-well junction (estimate).
-Only its capacitance is kept. The kit pw2dn
-diode model pushes current into SW in ngspice,
-and this junction is always reverse biased
-across CBOOT.} 40 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 360 -900 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=3500 perim=260 spiceprefix=X}
-C {lab_pin.sym} 360 -850 0 0 {name=l8 lab=VSS}
-T {deep n-well
-to substrate} 370 -845 0 0 0.2 0.2 {}
 
 T {high-side drivers} -420 -820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -380 -660 0 0 {name=MPH1 W=36 L=0.5 nf=1 mult=1
@@ -233,10 +181,6 @@ in under 1 ns} -350 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -220 -540 0 0 {name=RH1 W=0.35 L=3000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -220 -480 0 0 {name=l11 lab=SW}
 T {3 Mohm hold-off} -210 -500 0 0 0.2 0.2 {}
-C {capa.sym} -80 -540 0 0 {name=CHG1 m=1 value=60f}
-C {lab_pin.sym} -80 -480 0 0 {name=l12 lab=SW}
-T {wire load
-estimate} -70 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -660 0 0 {name=MPH0 W=12 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -252,9 +196,6 @@ in under 1 ns} 130 -485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -540 0 0 {name=RH0 W=0.35 L=3000 model=res_high_po spiceprefix=X mult=1}
 T {3 Mohm hold-off,
 1.4 uA while on} 330 -485 0 0 0.2 0.2 {}
-C {capa.sym} 440 -540 0 0 {name=CHG0 m=1 value=30f}
-T {wire load
-estimate} 450 -485 0 0 0.2 0.2 {}
 
 T {low-side drivers} -420 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -380 -280 0 0 {name=MPL1 W=36 L=0.5 nf=1 mult=1
@@ -272,10 +213,6 @@ in under 1 ns} -350 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -220 -160 0 0 {name=RL1 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -220 -100 0 0 {name=l17 lab=VSS}
 T {1 Mohm hold-off} -210 -120 0 0 0.2 0.2 {}
-C {capa.sym} -80 -160 0 0 {name=CLG1 m=1 value=60f}
-C {lab_pin.sym} -80 -100 0 0 {name=l18 lab=VSS}
-T {wire load
-estimate} -70 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -280 0 0 {name=MPL0 W=12 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -290,9 +227,6 @@ T {one segment gate
 in under 1 ns} 130 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -160 0 0 {name=RL0 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
 T {1 Mohm hold-off} 330 -105 0 0 0.2 0.2 {}
-C {capa.sym} 440 -160 0 0 {name=CLG0 m=1 value=30f}
-T {wire load
-estimate} 450 -105 0 0 0.2 0.2 {}
 
 T {power segments} 980 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 -600 0 0 {name=MH0 W=325 L=0.5 nf=26 mult=1
@@ -343,10 +277,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -740 0 0 {name=CD model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 1680 -690 0 0 {name=l21 lab=VSS}
 T {31 pF PVDD
 decoupling} 1690 -685 0 0 0.2 0.2 {}
-C {capa.sym} 1840 -740 0 0 {name=CPVDD m=1 value=100f}
-C {lab_pin.sym} 1840 -690 0 0 {name=l22 lab=VSS}
-T {wire load
-estimate} 1850 -685 0 0 0.2 0.2 {}
-C {capa.sym} 1680 -230 0 0 {name=CSW m=1 value=150f}
-T {wire load
-estimate} 1690 -185 0 0 0.2 0.2 {}
