@@ -4,9 +4,17 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 JOBS ?= $(shell nproc)
 SPICE_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: netlists typ trim test signoff block clean
+.PHONY: netlists layout typ trim test signoff block clean
 
 netlists: $(NETLISTS)
+
+layout: build/layout/power_stage.mag
+
+build/layout/power_stage.mag: layout/power_stage.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/power_stage.tcl > magic.log 2>&1
+	@test -f $@ || { echo "no layout, see build/layout/magic.log"; exit 1; }
 
 # whole circuit at tt: efficiency, driver loss, function and rail, runs side by side;
 # a missed row is reported, only a run that could not simulate fails the target
@@ -26,7 +34,7 @@ trim:
 	python3 -m ostler.trim sweep $(RANGE)
 
 # netlists from source, unit tests, then every configuration in signoff/
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
