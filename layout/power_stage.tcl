@@ -155,6 +155,12 @@ box 0um 24um 100um 50.5um
 sky130::mvdeep_nwell_draw
 box -2.5um 21.5um 102.5um 53um
 sky130::mvsubconn_guard_draw
+
+# the ring as drawn gives an implant narrower than the 0.6 um that KLayout's
+# hvi rule asks, so its diffusion is widened
+foreach {x1 y1 x2 y2} {-2.5 21.5 102.5 21.5 -2.5 53.0 102.5 53.0 -2.5 21.5 -2.5 53.0 102.5 21.5 102.5 53.0} {
+    rect mvpsd [expr {$x1 - 0.21}] [expr {$y1 - 0.21}] [expr {$x2 + 0.21}] [expr {$y2 + 0.21}]
+}
 foreach side {0.03 100.03} {
     via mcon [expr {$side - 0.085}] 35.0 [expr {$side + 0.085}] 40.0
     stack [expr {$side - 0.13}] 35.0 [expr {$side + 0.13}] 40.0
@@ -249,6 +255,7 @@ rect metal2 111.5 20.0 130.0 20.8
 pin LIN0 metal2 117.0 18.6 124.0 19.4
 pin LIN1 metal2 111.5 20.0 130.0 20.8
 rect metal3 100.6 -4.0 104.5 [expr {$low_y - 0.5}]
+rect metal3 104.5 -4.0 140.0 -1.0
 rect metal3 101.0 [expr {$low_y - 0.5}] 104.5 16.7
 rect metal3 101.0 11.5 119.0 16.7
 rect metal3 122.0 11.5 132.0 16.7
@@ -282,7 +289,8 @@ foreach {name x track} {xrl0 175.2 2.6 xrl1 245.0 0.8} {
 # top plates joined on metal4 up each column and along the top
 set count 0
 for {set row 0} {$row < 3} {incr row} {
-    for {set column 0} {$column < 6 && $count < 17} {incr column} {
+    for {set column 0} {$column < 6} {incr column} {
+        if {$row == 0 && $column == 5} continue
         set x [expr {155.93 + $column * 33.06}]
         set y [expr {13.7 + $row * 31.6}]
         device sky130_fd_pr__cap_mim_m3_1 xcd$count $x $y w 30 l 30
