@@ -18,7 +18,7 @@ build/layout/power_stage.mag: layout/power_stage.tcl
 
 # whole circuit at tt: efficiency, driver loss, function and rail, runs side by side;
 # a missed row is reported, only a run that could not simulate fails the target
-typ: netlists
+typ: netlists layout
 	@mkdir -p build
 	@signoff sim signoff/ostler_gate.toml fast low function --corner tt -j $(JOBS) | tee build/typ.log; true
 	@missed=$$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' build/typ.log | tr '\n' ' '); \

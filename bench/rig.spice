@@ -9,12 +9,19 @@ vvddl vddl_src 0 pwl(0 {vddl*supply_init} {tramp} {vddl})
 lvddl vddl_src vddl_l 1n
 rvddl vddl_l vddl 0.1
 
-* inputs from 50 ohm with 200 ps edges
-vpwm pwm_src 0 pulse(0 {vddl} {tdin} 200p 200p {duty*period-200p} {period})
+* inputs from 50 ohm with 200 ps edges; a bench can add a waveform of its own
+* to PWM, EN and RANGE at the *_extra nodes, which rest at 0 V otherwise
+vpwm pwm_src pwm_add pulse(0 {vddl*pwm_pulse} {tdin} 200p 200p {duty*period-200p} {period})
+bpwm_add pwm_add 0 v=v(pwm_extra)
+rpwm_extra pwm_extra 0 1g
 rpwm pwm_src pwm 50
-ven en_src 0 pwl(0 {vddl*en_init} {ten} {vddl*en_init} {ten+200p} {vddl*en_final})
+ven en_src en_add pwl(0 {vddl*en_init} {ten} {vddl*en_init} {ten+200p} {vddl*en_final})
+ben_add en_add 0 v=v(en_extra)
+ren_extra en_extra 0 1g
 ren en_src en 50
-vrange range_src 0 {vddl*range_fast}
+vrange range_src range_add {vddl*range_fast}
+brange_add range_add 0 v=v(range_extra)
+rrange_extra range_extra 0 1g
 rrange range_src range 50
 vtrim0 trim0_src 0 {vddl*(code-2*floor(code/2))}
 rtrim0 trim0_src trim0 50
@@ -26,4 +33,4 @@ rtrim2 trim2_src trim2 50
 xdut pwm en range trim0 trim1 trim2 sw pvdd vddh vddl 0 ostler_gate
 
 * defaults: supplies on, enabled from the start
-.param supply_init=1 tramp=1n en_init=1 en_final=1 ten=1 code=4
+.param supply_init=1 tramp=1n en_init=1 en_final=1 ten=1 code=4 pwm_pulse=1

@@ -116,7 +116,7 @@ Floating up-packet gate
    The pull-ups of the two up-packet NAND gates had their gates on STEPB while the series nmos used STEP. With the rail below the threshold the gate output floated between step pulses and fought the nmos during them, so up packets leaked in at random and the loop settled about 0.3 V low at ss_hot. The pull-ups now take STEP. It was found while uvlo was drawn.
 
 Pump held down at an empty rail
-   From an empty CBOOT the rail rose by only about 0.25 V per microsecond after BGOOD (startup bench at ss_hot, fast range: 0.59 V after 4 us). With BST near 0 V, the device that holds PG at BST outside LON (gate at VDDH) is fully on, and the pump, now 1.35 pF behind a 10 um pull-up, cannot lift PG against it. The intended fix is to turn that device off while the pump is driven (its gate from PDB instead of VDDH); it is not made yet, so rail_startup stays open.
+   From an empty CBOOT the rail rose by only about 0.25 V per microsecond after BGOOD (startup bench at ss_hot, fast range: 0.59 V after 4 us). With BST near 0 V, the device that holds PG at BST outside LON (gate at VDDH) was fully on, and the pump, 1.35 pF behind a 10 um pull-up, could not lift PG against it. Its gate is now PDB, so it is off while the pump is driven. The rail then reaches 90% of its final value 3.4 us after enable at tt in the fast range and 7.3 us at ss_hot in the low range (startup bench, schematic).
 
 Stress at the freewheeling peak
    The soa runs at 25% and 75% duty (5.25 V) give |Vgs| of 7.0 to 9.1 V on the last device of the PG-to-BST diode stack, whose inner nodes float while SW is high and BST reaches up to 12.2 V, and |Vgd| and |Vds| up to 10.9 V on inner nodes of the series pfets of the packet logic in uvlo, which float between step pulses and are driven below VSS by the gate edges. SW rises up to about 7.7 V above ground at 25% duty in the fast range at ss_cold. The diode stack is no longer needed with the replica clamp, and the packet logic needs gates whose stacks have no floating node; both are open.

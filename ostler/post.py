@@ -107,6 +107,34 @@ def bench_function(folder, vdd, vddl):
     print(f"rail_max_v = {high:.4g}")
 
 
+def rail_peaks(time, rail, period, count):
+    """Highest rail in each of the last count whole periods."""
+    start = time[-1] - count * period
+    if start < time[0]:
+        raise PostError(f"the run is shorter than {count} periods")
+    peaks = []
+    for index in range(count):
+        inside = (time >= start + index * period) & (time < start + (index + 1) * period)
+        if not inside.any():
+            raise PostError("a period holds no sample")
+        peaks.append(rail[inside].max())
+    return np.array(peaks)
+
+
+def bench_loop(folder, vdd, vddl):
+    data = load(folder, "loop.raw")
+    time, case = data["time"], setting()
+    rail = need(data, "xdut.bst") - need(data, "sw")
+
+    # the preset settles in two periods, and the run is judged from there to the end
+    low, high = measure.rail(time, need(data, "xdut.bst"), need(data, "sw"), case["period"],
+                             2 * case["period"])
+    peaks = rail_peaks(time, rail, case["period"], 6)
+    print(f"rail_min_v = {low:.4g}")
+    print(f"rail_max_v = {high:.4g}")
+    print(f"limit_cycle_mv = {(peaks.max() - peaks.min()) * 1e3:.4g}")
+
+
 RAIL_CASES = [("1", FAST), ("2", FAST), ("3", LOW)]
 
 
@@ -202,6 +230,7 @@ BENCHES = {
     "low": bench_low,
     "function": bench_function,
     "rail": bench_rail,
+    "loop": bench_loop,
     "startup": bench_startup,
     "poweron": bench_poweron,
     "spread": bench_spread,

@@ -97,3 +97,44 @@ def test_startup_prints_rise_only_from_an_empty_rail(supplies, tmp_path, capsys)
     write_raw(tmp_path / "startup_run.raw", columns)
     assert post.main(["post", "startup", str(tmp_path)]) == 0
     assert "rail_t90_us" not in capsys.readouterr().out
+
+
+def loop_raw(path, peaks, period=250e-9, dip_at=None):
+    """A rail that peaks at the given values, one a period, and falls 80 mV after each peak."""
+    time = np.linspace(0, len(peaks) * period, len(peaks) * 500 + 1)
+    index = np.minimum((time / period).astype(int), len(peaks) - 1)
+    phase = np.mod(time, period) / period
+    rail = np.asarray(peaks)[index] - 0.08 * phase
+    if dip_at is not None:
+        rail = np.where(np.abs(time - dip_at) < 5e-9, 3.9, rail)
+    sw = np.where(phase > 0.5, 5.0, 0.0)
+    write_raw(path, {"time": time, "v(sw)": sw, "v(xdut.bst)": sw + rail})
+
+
+def test_loop_limit_cycle_from_known_peaks(supplies, tmp_path, capsys):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    loop_raw(tmp_path / "loop.raw", [4.2, 4.2, 4.3, 4.25, 4.2, 4.3, 4.25, 4.2, 4.3, 4.25])
+    assert post.main(["post", "loop", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("limit_cycle_mv = ")[1].split()[0]) == pytest.approx(100, abs=1)
+    assert "rail_max_v = 4.3\n" in out
+    low = float(out.split("rail_min_v = ")[1].split()[0])
+    assert low == pytest.approx(4.12, abs=0.002)
+
+
+def test_loop_minimum_anywhere_after_the_preset(supplies, tmp_path, capsys):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "0")
+    peaks = [4.2] * 10
+    # a dip inside the preset's first two periods is not judged, one later is
+    loop_raw(tmp_path / "loop.raw", peaks, period=1e-6, dip_at=1.5e-6)
+    assert post.main(["post", "loop", str(tmp_path)]) == 0
+    assert "rail_min_v = 4.12" in capsys.readouterr().out
+    loop_raw(tmp_path / "loop.raw", peaks, period=1e-6, dip_at=5.5e-6)
+    assert post.main(["post", "loop", str(tmp_path)]) == 0
+    assert "rail_min_v = 3.9\n" in capsys.readouterr().out
+
+
+def test_loop_too_short_for_the_limit_cycle_fails(supplies, tmp_path):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    loop_raw(tmp_path / "loop.raw", [4.2, 4.2, 4.2, 4.2])
+    assert post.main(["post", "loop", str(tmp_path)]) == 1
