@@ -15,6 +15,10 @@ ipreset tank_mid tank_in pwl(0 {tank_i0} 10p 0)
 * so that the operating point agrees with the preset of SW
 .ic v(xdut.xhs.q0)={sw_init+rail_init*hs_init} v(xdut.xhs.q0b)={sw_init+rail_init*(1-hs_init)}
 + v(xdut.xhs.q1)={sw_init+rail_init*hs_init} v(xdut.xhs.q1b)={sw_init+rail_init*(1-hs_init)}
+* the pump node and the clamp stack rest at the rail and the set point; left free, the
+* operating point failed at ss_cold and 5.25 V
+.ic v(xdut.pg)={sw_init+rail_init} v(xdut.setpoint)={hold_init+1.0}
++ v(xdut.xhs.rc1)={hold_init+1.8} v(xdut.xhs.rc2)={hold_init+1.0}
 * the rail samples start near VREF, as after a period at the set point
 .ic v(xdut.xuv.h20)=1.2 v(xdut.xuv.h25)=1.19 v(xdut.xuv.h30)=1.18 v(xdut.xuv.h37)=1.36
 + v(xdut.xuv.h35)=1.44 v(xdut.xuv.fsh)=1.4 v(xdut.xuv.frh)=1.4 v(xdut.xuv.vrh)=1.2

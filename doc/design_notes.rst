@@ -110,7 +110,7 @@ Divider load during a long LON
    A divider that conducted for the whole of LON drew about 85 uA from CBOOT after the recharge had ended, which took 0.36 V off the rail every period in the low range at 5% duty. The divider now conducts only during a 3.9 ns sense window from the rise of LON, and the taps are sampled at its end.
 
 Slow sample settling
-   In the 3.9 ns window the samples settle with a time constant of about 1.5 ns after the kick from the tap clamps, so each sample keeps part of the one before and the first periods after a start read high. The divider is 20 kohm, the clamps 4 um and the sample switches 2 um. The window is now eight inverters long (about 5 ns), and the SW follower runs at 18 uA so that its sample recovers from -Vf at duties below 50%. The remaining offset is trimmed out by the divider ratio at tt, but it moves with corner and duty: in the sign-off run the rail peaks near 4.12 V at ss_hot and near 4.38 to 4.48 V at ff_cold in the fast range, so rail_min and rail_max stay open.
+   In the 3.9 ns window the samples settled with a time constant of about 1.5 ns after the kick from the tap clamps, so each sample kept part of the one before. The window was made eight inverters long (about 5 ns), which left an offset that moved with corner and duty: in the second sign-off run of the loop the rail peaked near 4.12 V at ss_hot and near 4.38 to 4.48 V at ff_cold in the fast range. Three causes were found with the function bench at 95% duty, where LON lasts only about 4 ns at ss_hot. The slowest mode of the divider was its whole tap capacitance charging through the top resistor, so the divider is now four resistors in parallel (5 kohm in all). The divider switch and its cascodes, 8 um each, carried 16% of the tap voltage and moved it by about 10% over corners, so they are now 128 um and drop about 45 mV. The sample switches closed together with the divider and were kicked up by the clamped tap nodes, so the samples now connect about 1 ns after the divider (the sense window ANDed with a copy delayed by two long-channel inverters) and open before it stops.
 
 Floating up-packet gate
    The pull-ups of the two up-packet NAND gates had their gates on STEPB while the series nmos used STEP. With the rail below the threshold the gate output floated between step pulses and fought the nmos during them, so up packets leaked in at random and the loop settled about 0.3 V low at ss_hot. The pull-ups now take STEP. It was found while uvlo was drawn.
@@ -119,7 +119,16 @@ Pump held down at an empty rail
    From an empty CBOOT the rail rose by only about 0.25 V per microsecond after BGOOD (startup bench at ss_hot, fast range: 0.59 V after 4 us). With BST near 0 V, the device that holds PG at BST outside LON (gate at VDDH) was fully on, and the pump, 1.35 pF behind a 10 um pull-up, could not lift PG against it. Its gate is now PDB, so it is off while the pump is driven. The rail then reaches 90% of its final value 3.4 us after enable at tt in the fast range and 7.3 us at ss_hot in the low range (startup bench, schematic).
 
 Stress at the freewheeling peak
-   The soa runs at 25% and 75% duty (5.25 V) give |Vgs| of 7.0 to 9.1 V on the last device of the PG-to-BST diode stack, whose inner nodes float while SW is high and BST reaches up to 12.2 V, and |Vgd| and |Vds| up to 10.9 V on inner nodes of the series pfets of the packet logic in uvlo, which float between step pulses and are driven below VSS by the gate edges. SW rises up to about 7.7 V above ground at 25% duty in the fast range at ss_cold. The diode stack is no longer needed with the replica clamp, and the packet logic needs gates whose stacks have no floating node; both are open.
+   The soa runs at 25% and 75% duty (5.25 V) gave |Vgs| of 7.0 to 9.1 V on the last device of the PG-to-BST diode stack, whose inner nodes float while SW is high, and |Vgd| and |Vds| up to 10.9 V on the inner nodes of the series pfets in the packet logic of uvlo. The diode stack is removed, since the replica clamp limits PG. In the packet logic the inner node swung from VDDH to -5.4 V within 2 ns as STEPB rose, which no charge path in the circuit explains. The static input (the decision latch) now sits next to VDDH, so the inner node is held at VDDH whenever that input is low. The runs then showed the stress that was hidden behind these. The level-shift load nodes in hs_driver lagged SW on its 20 V/ns fall and stood 6.6 V above it, so each has a 1 um pfet clamp to BST. PG dipped to 4.2 V after the pump edge while BST rose to 10.3 V, so the device that returns PG to VDDH is now 16 um. The divider cascode and the SW clamp in uvlo had VDDH on their gates while SW rang 0.8 V below ground, so the cascode gate is now a threshold below VDDH (VCAS) and the SW clamp conducts only while LON is high. Two long-channel inverters in the lockout and timer paths were kicked 0.7 V below VSS when their inputs fell in 0.2 ns, and each output now has 0.3 pF. In the soa run at tt, fast range, 25% duty and 5.25 V, the largest |Vgd| and |Vds| are then 6.3 and 6.5 V. |Vgs| is still up to 5.7 V on small logic gates in nonoverlap, the level shifter and hs_driver, whose outputs overshoot VDDH (5.32 V at its peak) by about 0.35 V on fast edges, against 5.5 V.
+
+Reference moved by the bias kicks
+   VREF, with 10 fF of wire load, took the gate kicks of the five comparators and read 1.19 to 1.25 V at the sample instants at tt. It now has 2 pF. After each window the follower that matches SW (FRF) drifted by 60 mV for about 70 ns, because the drain of the 24 um SW follower bias swung with SW and kicked VPB. The SW clamp now passes SW only while LON is high, and FRF and VREF are sampled with the taps by the same switches onto the same 0.2 pF holds, so the charge that the switches inject is common to all four comparator inputs. A 0.8 pF capacitor from VPB to VDDH was tried as well, but it slowed the bandgap loop so far that at ff_cold the reference settled near 0.94 V and BGOOD never rose in the startup bench, so it was removed.
+
+Loop steps larger than the droop
+   The large down packet moved the hold capacitor by about 74 mV a period, while the rail can only fall by its droop (about 40 mV a period in the fast range), so the loop wound up and cycled over 0.2 V. All four packet sources are now half as wide.
+
+Compatibility mode of the design runs
+   The design runs first used the kit's ngspice init file, which sets HSPICE compatibility. There VREF came out 27 mV low at ss_hot (1.166 V against 1.192 V), which read as a corner error of the loop. Sign-off runs ngspice in its own mode, and the design runs now do too.
 
 Whole circuit
 -------------
@@ -128,7 +137,10 @@ Enable transient does not complete
    The startup bench first preset the tank for steady switching while the driver was still held off, so the free-running load drove SW through the body diodes and ngspice crawled with femtosecond steps about 0.6 us into the run. With the load at rest, as it is at enable, the run stopped 47 ns in with "timestep too small" on EN_H, still with EN low. The preset held BST at 0 V while the operating point left SW at 0.245 V, so BST followed SW below ground through CBOOT. Every whole-circuit bench now presets SW at 0 V together with BST, and the enable runs complete (see the pump note above for what they show).
 
 Operating point with the high side on
-   Presetting SW at 0 V in every steady-state bench removed the collapse at enable, but where the operating point comes out with the high side on, the preset holds SW against it. In the trim sweep at ff_cold (low range, code 5, 27 C) the operating point drew 0.66 A from PVDD, and the run then crawled past its 60-minute limit, so the trim rows have no value at ff_cold. The preset has to come with a defined state of the floating latches (reset), which is not done yet.
+   Presetting SW at 0 V in every steady-state bench removed the collapse at enable, but where the operating point came out with the high side on, the preset held SW against it. In the trim sweep at ff_cold (low range, code 5, 27 C) the operating point drew 0.66 A from PVDD, and the run crawled past its 60-minute limit. The benches now preset both high-side latches reset, in agreement with SW at 0 V, and the enable runs with forced-set latches preset SW at PVDD with the high side on. The forced-set enable run at tt in the fast range then shows no overlap (startup bench, 67 mA peak from PVDD).
+
+Floating node in the window gate
+   The NAND that forms the sample window has both inputs low in the operating point, so its series node floats, and at tt the operating point failed and fell back to a transient one that started with the rail at 2.7 V. The whole-circuit benches preset that node at 0 V (bench/rig.spice).
 
 Simulation time
    With a maximum step of 20 ps every whole-circuit microsecond took about eight minutes. A maximum step of 0.5 ns, KLU and loosened tolerances (reltol 2e-3, abstol 1e-10, vntol 5e-6) bring it to about one minute, and moved the dead time by under 0.1 ns in the spread bench at tt.

@@ -1,6 +1,6 @@
 # ostler-gate
 
-ostler-gate is a half-bridge gate driver on SKY130 for the powerline transmit pin of a metering microcontroller. It turns a 1.8 V PWM stream into a 5 V switch node through an NMOS-only totem pole of nfet_g5v0d10v5 devices. The high side is driven from a floating rail on a bootstrap capacitor that an NMOS switch recharges while the low side is on. The switch gate PG is lifted above the rail by a charge pump clocked by the carrier, after the charge-pump bootstrap of the thesis on integrated wide-band Class-D line drivers (Chapter 4, Sections 4.2.1 and 4.3.1). The pump is clamped: PG rises at most two replica thresholds above a set point SETPOINT, so the switch acts as a follower whose recharge ends at a level set by SETPOINT. A sampled loop holds the rail at about 4.25 V: after each recharge the rail is sampled across the CBOOT plates, and SETPOINT moves one step a period, a small step near the threshold and a larger one beyond 50 mV from it. An undervoltage comparator holds the high side off until the rail is valid. Two ranges are pin-selected: four segments at 4 MHz into 100 ohm, or one segment at 1 MHz into 400 ohm.
+ostler-gate is a half-bridge gate driver on SKY130 for the powerline transmit pin of a metering microcontroller. It turns a 1.8 V PWM stream into a 5 V switch node through an NMOS-only totem pole of nfet_g5v0d10v5 devices. The high side is driven from a floating rail on a bootstrap capacitor that an NMOS switch recharges while the low side is on. The switch gate PG is lifted above the rail by a charge pump clocked by the carrier, after the charge-pump bootstrap of the thesis on integrated wide-band Class-D line drivers (Chapter 4, Sections 4.2.1 and 4.3.1). The pump is clamped: PG rises at most two replica thresholds above a set point SETPOINT, so the switch acts as a follower whose recharge ends at a level set by SETPOINT. A sampled loop holds the rail between 4.20 and 4.30 V: at the start of each recharge the rail is sampled across the CBOOT plates, and SETPOINT moves one step a period, a small step near the thresholds and a larger one beyond them. An undervoltage comparator holds the high side off until the rail is valid. Two ranges are pin-selected: four segments at 4 MHz into 100 ohm, or one segment at 1 MHz into 400 ohm.
 
 ```
         VDDL              VDDH domain (ground referenced)                      floating domain (BST over SW)
@@ -34,9 +34,9 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` netlists the schematics and runs the whole circuit at the typical corner (efficiency and driver loss in the fast range, efficiency in the low range, and the function bench over five duty cycles in each range), twelve runs side by side, and prints each figure with its row's verdict. Its last line names the rows that missed; it fails only when a run could not simulate. It took 5 minutes on eight cores while the rail loop was designed. `make test` netlists the schematics from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the open items of signoff/pending. `make trim RANGE=fast` (or `RANGE=low`) is the production trim: it sweeps the eight dead-time codes at 27 C, prints the dead time against code and writes the chosen code to build/trim/RANGE.code.
+`make typ` netlists the schematics, draws and extracts power_stage, and runs the whole circuit at the typical corner (efficiency and driver loss in the fast range, efficiency in the low range, and the function bench over five duty cycles in each range), twelve runs side by side, and prints each figure with its row's verdict. Its last line names the rows that missed; it fails only when a run could not simulate. It took 5 minutes on eight cores while the rail loop was designed. `make test` netlists the schematics and draws the layout from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the open items of signoff/pending. `make trim RANGE=fast` (or `RANGE=low`) is the production trim: it sweeps the eight dead-time codes at 27 C, prints the dead time against code and writes the chosen code to build/trim/RANGE.code.
 
-The project needs `signoff`, the sign-off tool of this workplace, besides ngspice 45, xschem and the SKY130 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
+The project needs `signoff`, the sign-off tool of this workplace, besides ngspice 45, xschem, Magic and the SKY130 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
 
 ## Design
 
@@ -44,11 +44,11 @@ The project needs `signoff`, the sign-off tool of this workplace, besides ngspic
 |---|---|
 | level_shifter | VDDL input inverter of thin-oxide devices, cross-coupled pfet_g5v0d10v5 loads over nfet_g5v0d10v5 pull-downs, VDDH output buffers; six instances (PWM, EN, RANGE, TRIM0 to TRIM2) |
 | nonoverlap | cross-coupled NOR pair with a current-starved delay cell in each feedback path, starved from IBIAS by an always-on leg of eight units, the three trim bits (4, 2, 1 units) and one fast-range unit; a low-side delay matched to the floating path; low-side pre-drivers (LIN1 held off in the low range); LON once LG0 is near VDDH |
-| hs_driver | edge pulses on HI, gated by OK (and by RANGE for segments 1 to 3); three cascoded set and reset channels into 10 kohm floating loads; reset-preferring NOR latches; a floating supply detector that keeps the pre-drivers off below about 2.1 V of rail; CBOOT of 160 cap_mim_m3_1 cells (290 pF); the PG pump, a 1.35 pF capacitor driven from LON through a 10 um pull-up so that PG rises in about 2 ns; the replica clamp, two diode-connected 80 um nfets from PG to SETPOINT behind a switch that PE turns on ahead of the pump edge; PG held at the lower of VDDH and BST outside LON and limited to four thresholds above BST |
-| power_stage | four segments of 325 um high-side and 275 um low-side nfet_g5v0d10v5 (L 0.5 um), gates strapped as segment 0 (HG0, LG0) and segments 1 to 3 (HG1, LG1); last inverters with gate pull-downs; the 800 um bootstrap switch from VDDH to BST; 31 pF of PVDD decoupling |
-| uvlo | PNP bandgap with start-up (VREF 1.2 V), 10 uA IBIAS, BGOOD after a settling delay and above a VDDH lockout (4.3 V rising, 4.1 V falling); a 20 kohm divider across the CBOOT plates that conducts only in a 5 ns window from the rise of LON, with taps for 3.5, 3.7, 4.20, 4.25 and 4.30 V of rail sampled at the end of the window together with SW; five comparators that subtract the sampled SW; the OK latch (set at 3.7 V, cleared at 3.5 V); three decision latches; a 2.9 ns step pulse that moves a 1 pF hold capacitor by a small packet, or a larger one beyond 50 mV; a preset of two nfet thresholds while BGOOD is low; and a pfet follower from the hold capacitor to SETPOINT with 20 pF |
+| hs_driver | edge pulses on HI, gated by OK (and by RANGE for segments 1 to 3); three cascoded set and reset channels into 10 kohm floating loads, each node clamped to BST; reset-preferring NOR latches; a floating supply detector that keeps the pre-drivers off below about 2.1 V of rail; CBOOT of 160 cap_mim_m3_1 cells (290 pF); the PG pump, a 1.35 pF capacitor driven from LON through a 10 um pull-up so that PG rises in about 2 ns; the replica clamp, two diode-connected 80 um nfets from PG to SETPOINT behind a switch that PE turns on ahead of the pump edge; outside the pump pulse PG held at the lower of VDDH and BST |
+| power_stage | four segments of 325 um high-side and 275 um low-side nfet_g5v0d10v5 (L 0.5 um), gates strapped as segment 0 (HG0, LG0) and segments 1 to 3 (HG1, LG1); last inverters with gate pull-downs; the 800 um bootstrap switch from VDDH to BST; 31 pF of PVDD decoupling; drawn in Magic, 346 by 99 um |
+| uvlo | PNP bandgap with start-up (VREF 1.2 V, 2 pF), 10 uA IBIAS, BGOOD after a settling delay and above a VDDH lockout (4.3 V rising, 4.1 V falling); a 5 kohm divider across the CBOOT plates that conducts only in a 5 ns window from the rise of LON, with taps for 3.5, 3.7, 4.20, 4.25 and 4.30 V of rail; SW through a pfet follower, a matched follower of VSS, and VREF, all sampled with the taps onto 0.2 pF holds about 1 ns after the divider starts; five comparators that subtract the sampled SW; the OK latch (set at 3.7 V, cleared at 3.5 V); three decision latches; a 2.9 ns step pulse that moves a 1 pF hold capacitor by a small packet, or a larger one beyond 50 mV; a preset of two nfet thresholds while BGOOD is low; and a pfet follower from the hold capacitor to SETPOINT with 20 pF |
 
-level_shifter, nonoverlap, hs_driver and power_stage are xschem schematics in xschem/, each with its symbol, drawn with wires and the reason for each size beside its device. uvlo is a hand-written SPICE subcircuit, netlist/uvlo.spice, with the reason for each size in a comment at the end of its line, until its drawing is done. `make netlists` netlists the schematics and copies uvlo into build/netlist. The top level netlist/ostler_gate.spice instantiates the cells and carries the wire loads between them.
+The five cells are xschem schematics in xschem/, each with its symbol, drawn with wires and the reason for each size beside its device; `make netlists` netlists them into build/netlist. The top level netlist/ostler_gate.spice instantiates the cells and carries the wire loads between them and the junctions of the deep n-well at BST. power_stage is drawn by one Magic script, layout/power_stage.tcl (`make layout`): four equal segments side by side, each high-side device above its low-side device, the high-side devices in a deep n-well of their own at PVDD inside a substrate ring, the last stages and their pull-downs in a deep n-well at BST, the bootstrap switch on the edge of the high-side well and the PVDD decoupling stacked over the pull-down resistors (doc/power_stage_layout.png, written by doc/power_stage_layout.py). Every whole-circuit bench simulates its extracted netlist (capacitance only), and signoff/power_stage.toml judges its DRC, LVS, area and high-side on-resistance on its own.
 
 ## Results
 
