@@ -32,9 +32,9 @@ rtrim2 trim2_src trim2 50
 
 xdut pwm en range trim0 trim1 trim2 sw pvdd vddh vddl 0 ostler_gate
 
-* the series node of the sample-window gate floats in the operating point,
-* where both its inputs are low, and the operating point fails without it
-.ic v(xdut.xuv.sn_s)=0
+* the series nodes of the sample-window gate and of the preset switch float in the
+* operating point, where both their inputs are low, and it fails without them
+.ic v(xdut.xuv.sn_s)=0 v(xdut.xuv.pr_0)=0
 
 * defaults: supplies on, enabled from the start
 .param supply_init=1 tramp=1n en_init=1 en_final=1 ten=1 code=4 pwm_pulse=1

@@ -19,9 +19,10 @@ ipreset tank_mid tank_in pwl(0 {tank_i0} 10p 0)
 * operating point failed at ss_cold and 5.25 V
 .ic v(xdut.pg)={sw_init+rail_init} v(xdut.setpoint)={hold_init+1.0}
 + v(xdut.xhs.rc1)={hold_init+1.8} v(xdut.xhs.rc2)={hold_init+1.0}
-* the rail samples start near VREF, as after a period at the set point
-.ic v(xdut.xuv.h20)=1.2 v(xdut.xuv.h25)=1.19 v(xdut.xuv.h30)=1.18 v(xdut.xuv.h37)=1.36
-+ v(xdut.xuv.h35)=1.44 v(xdut.xuv.fsh)=1.4 v(xdut.xuv.frh)=1.4 v(xdut.xuv.vrh)=1.2
+* the rail samples start at their taps of the preset rail, as after a period at the set point
+.ic v(xdut.xuv.h20)={0.2857*rail_init} v(xdut.xuv.h25)={0.2831*rail_init}
++ v(xdut.xuv.h30)={0.2805*rail_init} v(xdut.xuv.h37)={0.3238*rail_init}
++ v(xdut.xuv.h35)={0.3429*rail_init} v(xdut.xuv.fsh)=1.4 v(xdut.xuv.frh)=1.4 v(xdut.xuv.vrh)=1.2
 * the rail undervoltage latch starts set, as in operation, unless ok_init is 0
 .ic v(xdut.xuv.q)={vdd*ok_init} v(xdut.xuv.qb)={vdd*(1-ok_init)}
 

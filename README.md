@@ -81,7 +81,7 @@ In the function bench the rail stays within 4.03 to 4.38 V at tt and 4.10 to 4.3
 
 ## Verification
 
-The sign-off runs every bench at the four corners of the locked limits (tt at 5.0 V and 27 C; ss_cold and ss_hot at 4.5 V, -40 and 85 C with high resistance and capacitance; ff_cold at 5.25 V and -40 C with low resistance and capacitance), the soa bench at 5.25 V, and the rail and spread benches over fixed-seed mismatch samples at tt. The function and soa decks take range_fast and duty as parameters and run one transient each, so signoff runs the cases side by side. Every deck runs ngspice on one thread with `klu reltol=2e-3 abstol=1e-10 vntol=5e-6`. The steady-state decks preset at t = 0, from an estimate of their settled values: SW at 0 V with CBOOT at 4.2 V across the plates, the tank current and capacitor voltage for their duty and range, the hold capacitor of the rail loop at 1.65 V, the rail samples near VREF and the OK latch set. They settle for a few carrier periods and measure whole periods after that. The startup and poweron decks start with the OK latch clear and the load at rest.
+The sign-off runs every bench at the four corners of the locked limits (tt at 5.0 V and 27 C; ss_cold and ss_hot at 4.5 V, -40 and 85 C with high resistance and capacitance; ff_cold at 5.25 V and -40 C with low resistance and capacitance), the soa bench at 5.25 V, and the rail and spread benches over fixed-seed mismatch samples at tt. The function and soa decks take range_fast and duty as parameters and run one transient each, so signoff runs the cases side by side. Every deck runs ngspice on one thread with `klu reltol=2e-3 abstol=1e-10 vntol=5e-6`. The steady-state decks preset at t = 0, from an estimate of their settled values: SW at 0 V with CBOOT at 4.2 V across the plates and both high-side latches reset, the tank current and capacitor voltage for their duty and range, PG at the rail and the clamp stack at the set point, the hold capacitor of the rail loop at 1.65 V, the rail samples near their taps and the OK latch set. The whole-circuit decks also preset the series node of the sample-window gate, which floats in the operating point. They settle for a few carrier periods and measure whole periods after that. The startup and poweron decks start with the OK latch clear and the load at rest.
 
 | Figure | Definition used by the post scripts |
 |---|---|
@@ -94,7 +94,7 @@ The sign-off runs every bench at the four corners of the locked limits (tt at 5.
 
 The trim bench is a command (`python3 -m ostler.trim signoff`): it sweeps the eight codes at 27 C in each range, picks the code whose mean dead time is nearest 2.5 ns, and reruns that code and codes 0 and 7 at the corner's temperature. The chosen codes are 3 (fast) and 1 (low) at the slow corners, 3 and 1 at tt, and 6 and 4 at ff_cold. `make trim RANGE=fast` runs the same sweep at tt and writes build/trim/fast.code.
 
-The rail loop is a sampled bang-bang loop, so it has no phase margin to show: its proof is the limit cycle and the transient benches of a duty step, a RANGE change, EN falling and rising and the 100 kHz tone, which are not built yet (signoff/pending). The SETPOINT driver is a pfet source follower with no feedback loop, so the stability bench still covers the bandgap and IBIAS loops only. The block testbenches of hs_driver and uvlo drove the STOP signal of the first cut and were removed with it; level_shifter and nonoverlap keep theirs (`make block BENCH=level_shifter`).
+The rail loop is a sampled bang-bang loop, so it has no phase margin to show: its proof is the loop bench (bench/loop.sp), which runs a duty step from 5% to 95% and back, a RANGE change at 95% duty, EN falling and rising at 95% duty and a 100 kHz tone of 50 +- 45% duty, in both ranges, and prints the rail's extremes through each and the limit cycle (peak-to-peak of the rail's peaks over the last six periods). Its two rows run at tt, within the CPU budget, while rail_min and rail_max judge the steady rail at every corner. The SETPOINT driver is a pfet source follower with no feedback loop, so the stability bench covers the bandgap and IBIAS loops. Block testbenches remain for level_shifter and nonoverlap (`make block BENCH=level_shifter`) and for power_stage, whose high-side on-resistance is a row of signoff/power_stage.toml.
 
 ### CPU per bench
 
