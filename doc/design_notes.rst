@@ -128,7 +128,16 @@ Loop steps larger than the droop
    The large down packet moved the hold capacitor by about 74 mV a period, while the rail can only fall by its droop (about 40 mV a period in the fast range), so the loop wound up and cycled over 0.2 V. All four packet sources are now half as wide.
 
 Compatibility mode of the design runs
-   The design runs first used the kit's ngspice init file, which sets HSPICE compatibility. There VREF came out 27 mV low at ss_hot (1.166 V against 1.192 V), which read as a corner error of the loop. Sign-off runs ngspice in its own mode, and the design runs now do too.
+   Sign-off runs ngspice in HSPICE compatibility mode, as its logs say ("hs a"). Some design runs of the loop were made in ngspice's default mode instead, where VREF comes out 1.192 V at ss_hot against 1.166 V in sign-off, so the loop's trip point at ss_hot is about 0.1 V lower in sign-off than in those runs. The figures of the rail loop notes above that name design runs of the function or startup bench (sample settling, the bias kicks, the preset and the VPB capacitor) were taken in the default mode; the sign-off figures are in the README. The design runs are back in the sign-off's mode.
+
+Rail drain while disabled
+   While OK was low the reset channel of the level shifter was held on, which drew about 0.5 mA from CBOOT. With EN low the pump stops, so the rail fell from 4.2 V to 2.3 V in six periods (loop bench, EN case, fast range, tt) and had not recovered 2 us after EN rose. A weak hold channel now keeps the high-side latches reset while OK is low, with a long-channel load that takes about 1.6 uA from CBOOT, and the 0.5 mA channel carries only pulses, one of them when OK falls. The loop bench then gives 4.11 to 4.25 V in the fast range and 4.09 to 4.37 V in the low range through EN off and on at tt (design runs).
+
+Long-channel sink of the hold channel
+   In the sign-off's soa runs at 75% duty, where EN falls mid-cycle and OKB rises, the node between the cascode MKH and the 20 um long sink MCH of the hold channel is driven about 20 V below ground for a moment, and the soa rows read |Vgs| up to 21.7 V, |Vgd| up to 23.4 V and |Vds| up to 26.9 V on those two devices. No charge path in the circuit explains it; the same happens to the inner nodes of the 20 um pfet chain of the bandgap start-up (below) and happened to the packet-logic stack. The 20 um devices of the hold channel are to be replaced by shorter ones with a defined inner node, which is not done yet.
+
+Set point preset on a charged rail
+   The hold capacitor was preset to two nfet thresholds whenever BGOOD was low, which is also the case while EN is low. That preset is 0.3 V above the settled hold at tt and 0.55 V above it at ss_cold, so after EN rose the rail overshot to 4.54 V in the low range. The preset now also needs the held rail sample below 3.5 V, which is the case only for a rail that starts empty. From an empty rail the first recharges still overshoot at the cold corners (4.49 V at ss_cold and 4.67 V at ff_cold, 3.9 us into the fast-range startup bench) before the loop steps down.
 
 Whole circuit
 -------------
@@ -144,3 +153,12 @@ Floating node in the window gate
 
 Simulation time
    With a maximum step of 20 ps every whole-circuit microsecond took about eight minutes. A maximum step of 0.5 ns, KLU and loosened tolerances (reltol 2e-3, abstol 1e-10, vntol 5e-6) bring it to about one minute, and moved the dead time by under 0.1 ns in the spread bench at tt.
+
+Bandgap start-up nodes below ground
+   In the startup bench the inner nodes of the long-channel pfet chain that holds the bandgap's start-up current fall to about -24 V for a nanosecond after EN rises, which no charge path in the circuit explains, in the same way as the packet-logic stack before. The stress that the soa script prints for the startup runs (up to about 30 V on those devices) comes from these nodes. It gates no row, and the chain is not changed yet.
+
+Crossed corners
+   Each block's shortest bench was run once, outside the sign-off, at five corners that cross the locked ones: ss at -40 C and at 85 C with 5.25 V, ff at 85 C with 4.5 V, and passives against transistors (ss at 85 C and 4.5 V with resistors and capacitors low, ff at -40 C and 5.25 V with them high). level_shifter, nonoverlap and power_stage work at all five: every dead time is positive, 1.51 to 3.52 ns at code 4, and the high-side on-resistance of the extracted core is 1.14 to 1.77 ohm. Code 7 gives up to 4.8 ns at the cold and high-supply crossings, which only matters if the trim picks it. The start-up from an empty rail first failed at both cold crossings with 5.25 V, because a 0.8 pF capacitor on VPB had slowed the bandgap loop (reference moved by the bias kicks, above); without it the rail reaches 90% in 2.4 us at ff_cold. The rail in the function bench at 50% duty misses its window at four crossings: up to 4.55 V at ss, -40 C, 5.25 V, 4.44 V at ff, -40 C, 5.25 V with passives high, down to 3.82 V at ff, 85 C, 4.5 V, and 3.91 V at ss, 85 C, 4.5 V with passives low. The trip point of the loop moves by about -1.8 mV/K and +0.2 V/V of VDDH, more than the reference and the divider explain, so the rest comes from the sampling and is not found yet. In the low range at ss, -40 C, 5.25 V the operating point failed and the run started from a transient one with the rail at 1.9 V, and two cycles were missed. These stand in signoff/pending (crossed_corners).
+
+Operating point of the low-range runs at ss_cold
+   At ss_cold the operating point of the low-range decks (low, function) fails in the sign-off (gmin and source stepping) and the runs start from a transient operating point, so the efficiency (74.2%) and the function runs (two missed cycles, the rail down to 3.2 V) are taken while the circuit recovers from that start. The cause is the preset of PG, SETPOINT and the clamp stack in bench/tank.spice, added against a failed operating point of a soa run that was seen in ngspice's default mode: in the sign-off's compatibility mode the operating point of the low-range function deck at ss_cold converges without that preset and fails with it, while the soa decks at ss_cold (25% and 75%, low range, 5.25 V) and the low deck converge without it too (operating-point runs of each deck). The trim decks at ss_cold, ss_hot and ff_cold fail the same way (at ss_cold and ss_hot the transient operating point fails too and the run stops). The singular node that ngspice names is the emitter of the eightfold PNP of the bandgap, which has a second, zero-current operating point. Presetting the bandgap's nodes (VA, VB, the two emitters, VREF and the error amplifier's output) at their running values makes the operating point of the low-range function and low decks and of the trim deck converge at ss_cold, with the PG preset still in (operating-point runs). That preset and the PG preset's removal are the fix, not yet in the benches of this sign-off run.

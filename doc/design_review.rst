@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading the specification and the plan and working concrete cases through them. The first review found the nine faults DR-1 to DR-9, which were fixed in the plan before any circuit was drawn. The second review found the five cases SR-1 to SR-5, which were checked against the first-cut circuits. The review of the first cut found FC-1 to FC-7, and the revised plan for the rail loop was reviewed once more (RV-1 to RV-5). The loop as built was then given, with the specification and the plan only, to one more reviewer, who worked cases through it with small simulations of the recharge path (RL-1 to RL-3). Each finding is listed with its failing case, its severity, the fix (or the reason there is none yet) and the run that covers it. Results are schematic figures at the tt corner from the runs named in the last column; rows that are not met yet stand in signoff/pending.
+The plan was reviewed twice before and during the first cut, by reading the specification and the plan and working concrete cases through them. The first review found the nine faults DR-1 to DR-9, which were fixed in the plan before any circuit was drawn. The second review found the five cases SR-1 to SR-5, which were checked against the first-cut circuits. The review of the first cut found FC-1 to FC-7, and the revised plan for the rail loop was reviewed once more (RV-1 to RV-5). The loop as built was then given, with the specification and the plan only, to one more reviewer, who worked cases through it with small simulations of the recharge path (RL-1 to RL-3). Each finding is listed with its failing case, its severity, the fix (or the reason there is none yet) and the run that covers it. Results are figures at the tt corner from the runs named in the last column, schematic unless they say extracted; rows that are not met yet stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -86,17 +86,17 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - Fast bench at tt, 50% duty: PG rose to 8.6 V, the switch charged CBOOT toward VDDH and the rail reached 4.98 V (5.24 V at ff_cold).
      - serious
      - The clamped pump and the sampled set-point loop: PG is clamped at two replica thresholds above SETPOINT, the rail is sampled across the CBOOT plates in a window after each recharge, and SETPOINT moves by one packet a period.
-     - function bench at the four corners (rail_min, rail_max) and rail bench over mismatch, in the sign-off run of the README: 4.03 to 4.38 V at tt and 4.10 to 4.30 V at ss_cold over every duty and both ranges; 3.89 V at ss_hot and 4.48 V at ff_cold in the fast range, so both rows stay open; 4.06 to 4.38 V over ten mismatch samples at tt (met).
+     - function bench at the four corners (rail_min, rail_max) and rail bench over mismatch, in the sign-off run of the README (commit bde3682, extracted power stage): 4.13 to 4.36 V at tt and 4.14 to 4.40 V at ff_cold over every duty and both ranges; 3.97 V at ss_hot at 95% duty in the fast range, and the low range at ss_cold lost its operating point, so both rows stay open; 4.07 to 4.38 V over ten mismatch samples at tt (met).
    * - FC-2
      - Startup bench at tt: the operating point left SW at 0.245 V with BST held at 0 V, and the run collapsed at 47 ns.
      - serious
-     - Every whole-circuit bench presets SW at 0 V together with BST, so the rail is set across the plates.
-     - startup and poweron benches at every corner (rail_startup, startup, startup_overlap). The enable run at ss_hot completes but the rail rises only 0.59 V in 4 us (design notes, pump held down at an empty rail); the other runs did not finish in their limits. Open.
+     - Every whole-circuit bench presets SW with BST across the plates and both high-side latches reset; the enable runs with forced-set latches preset SW at PVDD. The device that holds PG at BST outside LON takes PDB as its gate, so the pump can lift PG from an empty rail.
+     - startup and poweron benches at every corner, in the same run: the rail reaches 90% in 1.9 to 4.3 us after enable at every corner and in both ranges (rail_startup met), and the forced-set enable runs show no overlap; the poweron runs still do not finish in their limit (startup open).
    * - FC-3
      - The soa bench ran at 10% and 90% duty, away from the largest freewheeling current.
      - moderate
-     - The soa deck runs one case a run at 25% and 75% duty in both ranges at 5.25 V, with EN falling mid-cycle above 50%.
-     - soa bench at every corner: |Vgs| 7.4 to 9.1 V, |Vgd| up to 10.9 V and |Vds| up to 10.7 V at ss_cold, from floating inner nodes of two stacks (design notes, stress at the freewheeling peak). Open.
+     - The soa deck runs one case a run at 25% and 75% duty in both ranges at 5.25 V, with EN falling mid-cycle above 50%. The diode stack from PG to BST is removed, the packet logic has its static inputs next to VDDH, the level-shift nodes are clamped to BST, and the gates that met SW below ground take VCAS or LON (design notes, stress at the freewheeling peak).
+     - soa bench at every corner, in the same run: the runs at 25% duty give |Vgd| of 6.2 to 7.8 V and |Vds| of 6.4 to 7.6 V, and |Vgs| of 5.85 to 6.09 V from logic overshoot; the runs at 75% duty, where EN falls, read 20 to 27 V on the new hold channel of hs_driver (design notes, long-channel sink of the hold channel). Open.
    * - FC-4
      - make typ ran the ten function cases one after another and stopped with make's error when a row missed.
      - moderate
@@ -105,23 +105,23 @@ The plan was reviewed twice before and during the first cut, by reading the spec
    * - FC-5
      - The schematics were written by a script and had no wires.
      - moderate
-     - The scripts are removed. level_shifter, nonoverlap and power_stage are drawn by hand, and netgen matches each to its earlier netlist. hs_driver is drawn by hand with the pump and clamp changes. uvlo is a hand-written netlist until its drawing matches it.
+     - The scripts are removed. All five cells are drawn by hand with wires; netgen matched the three unchanged cells to their earlier netlists and the changed ones to the netlists they were drawn from.
      - netgen on each drawn cell against its reference netlist (match).
    * - FC-6
      - Low range: the kit's pw2dn model appeared to drive 1.6 mA into SW.
      - moderate
      - Cause found: the combined library divides its tiny series resistance by the area, and the terminal current is quantised in steps of 3.906 mA (design notes, rail loop and p-well sections). The junctions of the new well arrangement are to use the kit's parameters with rs = 900.
-     - a testbench of the diode alone. The junction diodes are not in the benches yet (npn_parasitic in signoff/pending).
+     - a testbench of the diode alone. The deep n-well at BST is in the benches as the kit's ps2dn diode and a 0.81 pF capacitor for its p-well, sized from the drawn well; the p-well junction at PVDD and its vertical PNP are not (npn_parasitic in signoff/pending).
    * - FC-7
      - The first sign-off took 330 CPU-minutes.
      - moderate
      - Parallel runs, and the levers of the CPU budget measured one by one.
-     - the sign-off run in the README: 65 minutes and 463 CPU-minutes. The levers have not been measured one by one yet. Open (ci_time).
+     - the sign-off run in the README: 108 minutes on eight cores with the extracted core, the loop bench and the faults. The levers have not been measured one by one yet. Open (ci_time).
    * - RV-1
      - A duty step moved the follower's end point faster than 15 mV steps follow.
      - serious
      - An 800 um switch, and the clamp enabled ahead of the pump edge, so the end point follows SETPOINT and not the duty.
-     - block testbench of the pump, clamp and switch at the four corners: the end point differs by at most 10 mV between 5% and 95% duty. The duty-step, RANGE, EN and tone benches are not built yet.
+     - block testbench of the pump, clamp and switch at the four corners: the end point differs by at most 10 mV between 5% and 95% duty. The loop bench (duty step, RANGE change, EN off and on, the tone, both ranges) runs in the sign-off at tt.
    * - RV-2
      - ss, 85 C, 4.5 V: SETPOINT would have to exceed VDDH.
      - serious
@@ -131,7 +131,7 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - The droop was 0.12 V at tt against a budget of 0.08 V.
      - moderate
      - The droop is almost all the step at the rise of SW (gate charge of the segments), so CBOOT is 160 cells (290 pF).
-     - fast bench (rail_droop): 0.074 V at tt, 0.060 and 0.061 V at the slow corners, 0.088 V at ff_cold. Open at ff_cold.
+     - fast bench (rail_droop) on the extracted core: 0.101 V at tt, 0.081 and 0.083 V at the slow corners, 0.119 V at ff_cold; the drawn BST net and its deep n-well add about 1.9 pF to VSS (design notes). Open.
    * - RV-4
      - The loop wound up while VDDH rose.
      - moderate
@@ -155,5 +155,5 @@ The plan was reviewed twice before and during the first cut, by reading the spec
    * - RL-3
      - The preset from one nfet threshold put the first recharge after EN at 4.5 to 4.66 V at tt and ff.
      - serious
-     - The preset is two stacked nfet thresholds, so it tracks the replicas. Not yet shown in a transient bench.
+     - The preset is two stacked nfet thresholds, so it tracks the replicas, and it applies only while the held rail is below 3.5 V, so a rail that stays charged through EN low keeps its set point.
      - startup bench and the EN bench at 95% duty (not built yet).

@@ -34,7 +34,7 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` netlists the schematics, draws and extracts power_stage, and runs the whole circuit at the typical corner (efficiency and driver loss in the fast range, efficiency in the low range, and the function bench over five duty cycles in each range), twelve runs side by side, and prints each figure with its row's verdict. Its last line names the rows that missed; it fails only when a run could not simulate. It took 5 minutes on eight cores while the rail loop was designed. `make test` netlists the schematics and draws the layout from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the open items of signoff/pending. `make trim RANGE=fast` (or `RANGE=low`) is the production trim: it sweeps the eight dead-time codes at 27 C, prints the dead time against code and writes the chosen code to build/trim/RANGE.code.
+`make typ` netlists the schematics, draws and extracts power_stage, and runs the whole circuit at the typical corner (efficiency and driver loss in the fast range, efficiency in the low range, and the function bench over five duty cycles in each range), twelve runs side by side, and prints each figure with its row's verdict. Its last line names the rows that missed; it fails only when a run could not simulate. It took 5 minutes on eight cores on the schematic core; with the extracted core it was not timed again. `make test` netlists the schematics and draws the layout from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the open items of signoff/pending. `make trim RANGE=fast` (or `RANGE=low`) is the production trim: it sweeps the eight dead-time codes at 27 C, prints the dead time against code and writes the chosen code to build/trim/RANGE.code.
 
 The project needs `signoff`, the sign-off tool of this workplace, besides ngspice 45, xschem, Magic and the SKY130 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
 
@@ -52,32 +52,31 @@ The five cells are xschem schematics in xschem/, each with its symbol, drawn wit
 
 ## Results
 
-Schematic figures from the sign-off run of signoff/ostler_gate.toml on commit 15ce086 (`make test` inside `.ci/run` on a fresh clone, eight cores, 65 minutes), on the five leaf netlists with their estimated wire loads. The layout of power_stage is not drawn yet, so no figure is extracted. Rows in bold are not met and stand in signoff/pending. The function, rail and soa figures are the worst over both ranges and the duties of each row.
+Figures from the sign-off run of signoff/ostler_gate.toml on commit bde3682 (`make test` inside `.ci/run` on a fresh clone, eight cores). power_stage is simulated from its extracted layout (capacitance only) in every bench, the other four cells from their schematics with estimated wire loads, so each figure below is extracted for the power stage and schematic for the rest. Rows in bold are not met and stand in signoff/pending. The function, rail and soa figures are the worst over both ranges and the duties of each row.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| efficiency, fast range (%) | at least 85 | 94.1 | 94.8 | 93.9 | 94.7 |
-| efficiency, low range (%) | at least 85 | 92.3 | 93.4 | 91.9 | 92.7 |
-| driver loss, fast range (mW) | at most 10 at tt | 1.94 | | | |
-| bad cycles, both ranges, 5% to 95% duty | 0 | 0 | 0 | 0 | 0 |
-| **floating rail, lowest (V)** | at least 4.0 | 4.03 | 4.10 | **3.89** | 4.12 |
-| **floating rail, highest (V)** | at most 4.4 | 4.38 | 4.30 | 4.19 | **4.48** |
-| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | **8.58** | **9.07** | **8.22** | **7.42** |
-| **largest \|Vgd\| at 5.25 V (V)** | at most 10.5 | 9.84 | **10.92** | 9.34 | 10.24 |
-| **largest \|Vds\| at 5.25 V (V)** | at most 10.5 | 9.63 | **10.70** | 9.17 | 10.01 |
-| BST, highest at 5.25 V (V) | printed | 12.01 | 12.21 | 11.52 | 10.44 |
-| dead time after trim, shortest (ns) | at least 1.0 | 2.44 | 1.82 | 2.18 | time-out |
-| dead time after trim, longest (ns) | at most 4.0 | 2.67 | 2.72 | 3.04 | time-out |
-| dead time at codes 0 and 7, fast range (ns) | printed | 1.98, 3.39 | 1.58, 2.78 | 1.89, 3.27 | 1.57, 2.80 |
-| delay, fast range (ns) | at most 15 | 6.08 | 6.20 | 7.35 | time-out |
-| **rail at 90% after enable (us)** | at most 10 | **time-out** | **time-out** | **no value** | **time-out** |
+| efficiency, fast range (%) | at least 85 | 93.7 | 94.3 | 93.2 | 94.0 |
+| **efficiency, low range (%)** | at least 85 | 91.3 | **74.2** | 91.0 | 91.9 |
+| driver loss, fast range (mW) | at most 10 at tt | 1.99 | | | |
+| **bad cycles, both ranges, 5% to 95% duty** | 0 | 0 | **2** | 0 | 0 |
+| **floating rail, lowest (V)** | at least 4.0 | 4.13 | **3.25** | **3.97** | 4.14 |
+| **floating rail, highest (V)** | at most 4.4 | 4.36 | **4.49** | 4.19 | 4.40 |
+| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | **21.1** | **19.6** | **21.7** | **20.3** |
+| **largest \|Vgd\| at 5.25 V (V)** | at most 10.5 | **22.9** | **21.5** | **23.4** | **22.3** |
+| **largest \|Vds\| at 5.25 V (V)** | at most 10.5 | **26.3** | **24.8** | **26.9** | **25.5** |
+| **dead time after trim (ns)** | 1.0 to 4.0 | 2.41 to 2.64 | **no value** | **no value** | **no value** |
+| **delay, fast range (ns)** | at most 15 | 6.09 | **no value** | **no value** | **no value** |
+| rail at 90% after enable (us) | at most 10 | 3.32 | 4.32 | 4.32 | 3.31 |
 | **switch node follows after a slow ramp (us)** | at most 20 | **time-out** | **time-out** | **time-out** | **time-out** |
-| phase margin, bandgap and IBIAS loops (deg) | at least 45 | 75.2 | 76.4 | 76.6 | 73.2 |
-| high-side on-resistance (ohm), stretch | at most 4 at ss_hot | | | 1.88 | |
-| **rail droop over one high-side phase (V)**, own row | at most 0.08 | 0.074 | 0.060 | 0.061 | **0.088** |
-| falls of OK in operation, own row | 0 | 0 | 0 | 0 | 0 |
+| phase margin, bandgap and IBIAS loops (deg) | at least 45 | 75.8 | 76.8 | 77.1 | 73.9 |
+| high-side on-resistance (ohm), stretch | at most 4 at ss_hot | | | 1.78 | |
+| **rail droop over one high-side phase (V)**, own row | at most 0.08 | **0.101** | **0.081** | **0.083** | **0.119** |
+| rail of the efficiency run, fast range (V), own rows | 4.0 to 4.4 | 4.21 to 4.36 | 4.23 to 4.33 | 4.01 to 4.17 | 4.22 to 4.39 |
 
-In the function bench the rail stays within 4.03 to 4.38 V at tt and 4.10 to 4.30 V at ss_cold over both ranges and every duty. In the fast range it sits low at ss_hot (3.89 to 4.14 V) and high at ff_cold (up to 4.48 V at 75% duty), because the sampled threshold moves with corner and duty (design notes, rail loop). Over ten mismatch samples at tt the rail bench (fast 25% and 95%, low 95%) spans 4.06 to 4.38 V, so both mismatch rows are met. The soa run at ss_cold in the low range at 75% duty with EN falling did not finish in 30 minutes, and the trim at ff_cold did not finish in 30 minutes. With an hour in a second run (commit 4114c34) the trim at ff_cold still stalled, on a run whose operating point holds SW at 0 V with the high side on (design notes). In that second run the enable runs with both latches forced set gave 0.04 to 0.08 ns of overlap at tt and ss_cold in the low range, again from that preset. From an empty CBOOT the rail rises only about 0.25 V per microsecond (0.59 V after 4 us at ss_hot, where the run ended with that error), and the other enable and supply-ramp runs did not finish in their 12 and 15 minutes; the cause is in the design notes. The dead time at code 4 gave values in 18 of 20 mismatch samples at tt; two samples stopped with a gate that did not switch within 40 ns, so the 3-sigma spread (stretch row) is not reported. The timing model (pulse-width error against the transistors, THD of the 100 kHz tone) is not built, so those two rows have no value.
+Over ten mismatch samples at tt the rail bench (fast 25% and 95%, low 95%) spans 4.07 to 4.38 V, so both mismatch rows are met. The dead time before trim at code 4 over the mismatch samples at tt is 2.14 ns at its lowest (stretch row). The loop bench at tt keeps the rail within 4.09 to 4.36 V in the fast range through the duty step, the RANGE change and EN off and on, and within 4.09 to 4.42 V in the low range; the low range exceeds 4.4 V in the duty step (4.41 V) and in the tone (4.42 V). The limit cycle in steady state is 7 to 52 mV in the fast range and 21 to 47 mV in the low range (loop bench, last six periods of the duty-step and RANGE cases).
+
+The failures at ss_cold in the low range (efficiency, bad cycles, the rail's extremes) and the missing trim figures at three corners come from one cause: a preset of PG and the clamp stack in the benches, added late against a failure seen in another simulator mode, makes the operating point of those decks fail in the sign-off's mode, and the runs start from a transient one or stop (design notes, operating point of the low-range runs at ss_cold). The stress figures above 10 V come from a node of the new hold channel in hs_driver that the model drives 20 V below ground when EN falls; the runs at 25% duty, where EN stays high, give |Vgs| of 5.85 to 6.09 V (logic overshoot), |Vgd| of 6.2 to 7.8 V and |Vds| of 6.4 to 7.6 V. The power_stage configuration passes on its own: zero DRC errors in both decks, LVS match, area 34,170 um² (346 by 99 um), high-side on-resistance 1.14 to 1.78 ohm over tt, ss_hot and ff_cold. The timing model is not built, so its two rows have no value.
 
 ## Verification
 
@@ -102,19 +101,24 @@ Measured in the sign-off run above, with eight runs in parallel on eight cores, 
 
 | Bench | Runs, four corners | Simulated per run | Median per run | All runs |
 |---|---|---|---|---|
-| fast | 4 | 3 us | 4.3 min | 17 min |
-| low | 4 | 6 us | 4.5 min | 18 min |
-| function | 40 | 2 to 3.2 us | 2.3 min | 94 min |
-| rail | 10 samples at tt | 6 us | 5.8 min | 57 min |
-| soa | 16 | 1.25 to 5 us | 2.3 min | 45 min and one time-out at 30 min |
-| trim | 4 commands of 20 runs | 16.5 us | 18.2 min | 70 min and one time-out at 30 min |
-| startup | 16 | 3 to 8 us | | time-outs at 12 min, run stop time wrong in 8 |
-| poweron | 4 | 11 us | | time-outs at 15 min |
-| stability | 4 | .ac | 0.1 min | 0.3 min |
+| fast | 4 | 3 us | 7.5 min | 30 min |
+| low | 4 | 6 us | 7.4 min | 30 min |
+| function | 40 | 2 to 3.2 us | 3.5 min | 147 min |
+| rail | 10 samples at tt | 6 us | 7.4 min | 76 min |
+| soa | 16 | 1.25 to 5 us | 4.9 min | 75 min |
+| trim | 4 commands | 16.5 us at tt | 8.4 min | 46 min (three commands stopped early) |
+| startup | 16 | 3 to 8 us | 6.4 min | 102 min |
+| poweron | 4 | 11 us | | 60 min of time-outs at 15 min |
+| loop | 8 at tt | 4 to 16 us | 8.1 min | 57 min |
+| stability | 4 | .ac | 0.1 min | 0.4 min |
 | ron | 1 | 1 us | 0.7 min | 0.7 min |
-| spread | 20 samples at tt | 0.75 us | 1.2 min | 25 min |
+| spread | 20 samples at tt | 0.75 us | 1.9 min | 38 min |
 
-The whole sign-off took 65 minutes on eight cores (463 CPU-minutes), against the 30 minutes and 240 CPU-minutes aimed at, so ci_time stays in signoff/pending. The levers of the budget (the largest time step, shorter windows from a good preset, fewer microseconds in the slow-ramp run) have not been measured one by one yet.
+With the extracted core each run of the fast and low benches takes about 70% longer than on the schematic. The sign-off of signoff/ostler_gate.toml, with its two faults, took 108 minutes on eight cores (its spec check alone 95 minutes), against the 30 minutes aimed at, so ci_time stays in signoff/pending; signoff/power_stage.toml adds about 2 minutes. Since that run the poweron limit is 4 minutes, because its runs do not finish in any case, and one of two circuit faults that aimed at the same row was dropped. The levers of the budget (the largest time step, shorter windows from a good preset, fewer microseconds in the slow-ramp run) have not been measured one by one yet.
+
+### Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project before it reruns one check. tests/faults/clamp_to_vddh.patch returns the replica clamp of the PG pump to VDDH instead of SETPOINT, so PG is clamped near VDDH and the rail of the efficiency run must leave its window (fast_rail_max; 4.99 V at tt in a design run). tests/faults/segments_strapped.patch straps segments 1 to 3 of the drawn power_stage to the gate tracks of segment 0, which LVS must refuse (signoff/power_stage.toml).
 
 ### Unit tests
 
