@@ -36,5 +36,12 @@ xdut pwm en range trim0 trim1 trim2 sw pvdd vddh vddl 0 ostler_gate
 * operating point, where both their inputs are low, and it fails without them
 .ic v(xdut.xuv.sn_s)=0 v(xdut.xuv.pr_0)=0
 
+* the bandgap starts near its own operating point when the supplies are up and EN is
+* high; left free, the operating point of the trim and low-range decks failed at the
+* slow and cold corners in the sign-off's compatibility mode (design notes)
+.ic v(xdut.xuv.va)={0.62*en_init*supply_init} v(xdut.xuv.vb)={0.62*en_init*supply_init}
++ v(xdut.xuv.ve2)={0.55*en_init*supply_init} v(xdut.xuv.ve3)={0.62*en_init*supply_init}
++ v(xdut.vref)={1.2*en_init*supply_init} v(xdut.xuv.vgm)={1.0*en_init*supply_init}
+
 * defaults: supplies on, enabled from the start
 .param supply_init=1 tramp=1n en_init=1 en_final=1 ten=1 code=4 pwm_pulse=1

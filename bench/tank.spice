@@ -15,10 +15,6 @@ ipreset tank_mid tank_in pwl(0 {tank_i0} 10p 0)
 * so that the operating point agrees with the preset of SW
 .ic v(xdut.xhs.q0)={sw_init+rail_init*hs_init} v(xdut.xhs.q0b)={sw_init+rail_init*(1-hs_init)}
 + v(xdut.xhs.q1)={sw_init+rail_init*hs_init} v(xdut.xhs.q1b)={sw_init+rail_init*(1-hs_init)}
-* the pump node and the clamp stack rest at the rail and the set point; in the sign-off's
-* compatibility mode this preset makes the operating point fail at ss_cold (design notes)
-.ic v(xdut.pg)={sw_init+rail_init} v(xdut.setpoint)={hold_init+1.0}
-+ v(xdut.xhs.rc1)={hold_init+1.8} v(xdut.xhs.rc2)={hold_init+1.0}
 * the rail samples start at their taps of the preset rail, as after a period at the set point
 .ic v(xdut.xuv.h20)={0.2857*rail_init} v(xdut.xuv.h25)={0.2831*rail_init}
 + v(xdut.xuv.h30)={0.2805*rail_init} v(xdut.xuv.h37)={0.3238*rail_init}

@@ -134,7 +134,7 @@ Rail drain while disabled
    While OK was low the reset channel of the level shifter was held on, which drew about 0.5 mA from CBOOT. With EN low the pump stops, so the rail fell from 4.2 V to 2.3 V in six periods (loop bench, EN case, fast range, tt) and had not recovered 2 us after EN rose. A weak hold channel now keeps the high-side latches reset while OK is low, with a long-channel load that takes about 1.6 uA from CBOOT, and the 0.5 mA channel carries only pulses, one of them when OK falls. The loop bench then gives 4.11 to 4.25 V in the fast range and 4.09 to 4.37 V in the low range through EN off and on at tt (design runs).
 
 Long-channel sink of the hold channel
-   In the sign-off's soa runs at 75% duty, where EN falls mid-cycle and OKB rises, the node between the cascode MKH and the 20 um long sink MCH of the hold channel is driven about 20 V below ground for a moment, and the soa rows read |Vgs| up to 21.7 V, |Vgd| up to 23.4 V and |Vds| up to 26.9 V on those two devices. No charge path in the circuit explains it; the same happens to the inner nodes of the 20 um pfet chain of the bandgap start-up (below) and happened to the packet-logic stack. The 20 um devices of the hold channel are to be replaced by shorter ones with a defined inner node, which is not done yet.
+   In the sign-off's soa runs at 75% duty, where EN falls mid-cycle and OKB rises, the node between the cascode MKH and the 20 um long sink MCH of the hold channel jumped to about 26 V for a nanosecond, and the soa rows read |Vgs| up to 21.7 V, |Vgd| up to 23.4 V and |Vds| up to 26.9 V on those two devices. The quasi-static charge model hands a share of the channel charge to each diffusion at once, so a 5 V gate step on 10 um2 of channel puts a few hundred femtocoulombs on a node of a few femtofarads, which no junction clamps in that direction. MCH is now a 0.5 um switch, because the 20 um pfet loads already set the 1.6 uA hold current and their gates follow SW with their sources at BST. The soa run at ss_hot, 75% duty, fast range, 5.25 V then gives |Vgd| 6.6 V and |Vds| 6.8 V at most, and the EN case of the loop bench gives 4.10 to 4.25 V in the fast range at tt (design runs). A 100 fF capacitor on the inner node also removed the jump and was not kept.
 
 Set point preset on a charged rail
    The hold capacitor was preset to two nfet thresholds whenever BGOOD was low, which is also the case while EN is low. That preset is 0.3 V above the settled hold at tt and 0.55 V above it at ss_cold, so after EN rose the rail overshot to 4.54 V in the low range. The preset now also needs the held rail sample below 3.5 V, which is the case only for a rail that starts empty. From an empty rail the first recharges still overshoot at the cold corners (4.49 V at ss_cold and 4.67 V at ff_cold, 3.9 us into the fast-range startup bench) before the loop steps down.
@@ -161,4 +161,13 @@ Crossed corners
    Each block's shortest bench was run once, outside the sign-off, at five corners that cross the locked ones: ss at -40 C and at 85 C with 5.25 V, ff at 85 C with 4.5 V, and passives against transistors (ss at 85 C and 4.5 V with resistors and capacitors low, ff at -40 C and 5.25 V with them high). level_shifter, nonoverlap and power_stage work at all five: every dead time is positive, 1.51 to 3.52 ns at code 4, and the high-side on-resistance of the extracted core is 1.14 to 1.77 ohm. Code 7 gives up to 4.8 ns at the cold and high-supply crossings, which only matters if the trim picks it. The start-up from an empty rail first failed at both cold crossings with 5.25 V, because a 0.8 pF capacitor on VPB had slowed the bandgap loop (reference moved by the bias kicks, above); without it the rail reaches 90% in 2.4 us at ff_cold. The rail in the function bench at 50% duty misses its window at four crossings: up to 4.55 V at ss, -40 C, 5.25 V, 4.44 V at ff, -40 C, 5.25 V with passives high, down to 3.82 V at ff, 85 C, 4.5 V, and 3.91 V at ss, 85 C, 4.5 V with passives low. The trip point of the loop moves by about -1.8 mV/K and +0.2 V/V of VDDH, more than the reference and the divider explain, so the rest comes from the sampling and is not found yet. In the low range at ss, -40 C, 5.25 V the operating point failed and the run started from a transient one with the rail at 1.9 V, and two cycles were missed. These stand in signoff/pending (crossed_corners).
 
 Operating point of the low-range runs at ss_cold
-   At ss_cold the operating point of the low-range decks (low, function) fails in the sign-off (gmin and source stepping) and the runs start from a transient operating point, so the efficiency (74.2%) and the function runs (two missed cycles, the rail down to 3.2 V) are taken while the circuit recovers from that start. The cause is the preset of PG, SETPOINT and the clamp stack in bench/tank.spice, added against a failed operating point of a soa run that was seen in ngspice's default mode: in the sign-off's compatibility mode the operating point of the low-range function deck at ss_cold converges without that preset and fails with it, while the soa decks at ss_cold (25% and 75%, low range, 5.25 V) and the low deck converge without it too (operating-point runs of each deck). The trim decks at ss_cold, ss_hot and ff_cold fail the same way (at ss_cold and ss_hot the transient operating point fails too and the run stops). The singular node that ngspice names is the emitter of the eightfold PNP of the bandgap, which has a second, zero-current operating point. Presetting the bandgap's nodes (VA, VB, the two emitters, VREF and the error amplifier's output) at their running values makes the operating point of the low-range function and low decks and of the trim deck converge at ss_cold, with the PG preset still in (operating-point runs). That preset and the PG preset's removal are the fix, not yet in the benches of this sign-off run.
+   At ss_cold the operating point of the low-range decks (low, function) failed in the sign-off of commit bde3682 (gmin and source stepping), and the runs started from a transient operating point, so the efficiency (74.2%) and the function runs (two missed cycles, the rail down to 3.2 V) were taken while the circuit recovered from that start. The trim decks at ss_cold, ss_hot and ff_cold failed the same way. The cause was a preset of PG, SETPOINT and the clamp stack in bench/tank.spice, added against a failed operating point that was seen in ngspice's default mode. The singular node that ngspice named is the emitter of the eightfold PNP of the bandgap, which has a second, zero-current operating point. That preset is gone, and bench/rig.spice now presets the bandgap's nodes (VA, VB, the two emitters, VREF and the error amplifier's output) at their running values whenever the supplies are up and EN is high. The operating points of the three trim decks converge, the low bench at ss_cold gives 92.2% and the function bench at ss_cold in the low range at 75% duty gives no bad cycle and a rail of 4.16 to 4.28 V (design runs in the sign-off's compatibility mode).
+
+Stress read in the extraction's terminal order
+   The soa script took each transistor's source from its position in the netlist. The extraction names the two diffusions of the symmetric 5 V devices in either order, and in power_stage it named PVDD as the source of two high-side fingers, so the 25% runs read |Vgs| up to 6.09 V on a high-side device that was off, with its gate and SW at -0.82 V in the dead time and PVDD at 5.27 V, which is its gate-drain voltage. The script now takes the source from the bias at each time point (the lower diffusion of an nfet, the higher of a pfet), which reads the same device the same way in the schematic and in the extraction. Read that way, the 25% runs of the same sign-off give 5.93 to 6.02 V, all of it on small logic gates (below).
+
+Logic overshoot against the gate limit
+   With VDDH at 5.25 V the gate limit of 5.5 V leaves 0.25 V for overshoot, and the fast edges of the logic in uvlo, nonoverlap, hs_driver and level_shifter overshoot both rails through the gate-drain capacitance of the next stage. A node such as STEPB in uvlo rises about 0.3 V above VDDH while the drain it switches dips about 0.45 V below VSS, so 65 devices read more than 5.5 V and the worst 6.02 V (soa runs at 25% duty, sign-off of commit bde3682, read as above). An estimated wire load of 5 fF on every internal node of the four cells, tried in a design run (soa bench, tt, 25% duty, fast range), brings the worst to 5.77 V and leaves 16 devices above 5.5 V, so wire loads alone do not meet the row. soa_vgs stays open.
+
+Reference low at the slow corner
+   The rail's trip point is VREF over the tap ratio, and VREF comes out 1.1995 V at tt and 27 C, 1.1931 V at ss and -40 C, 1.1657 V at ss and 85 C and 1.2017 V at ff and -40 C (operating points of uvlo alone at VDDH = 4.75 V). The 34 mV at ss_hot alone moves the trip point down by about 0.12 V, which is most of why the rail's lowest value at ss_hot sits near 3.97 V while tt sits near 4.13 V. Two changes were tried in the same runs and not kept. A longer R2 (175 um instead of 165 um) flattens VREF over temperature at tt but leaves ss 17 to 30 mV below tt at both ends, because the ss corner shifts the whole curve. Sizing the second-stage nfet of the error amplifier for the current density of its load (4 um instead of 2 um) moves VREF by 6 mV at every corner and leaves the spread as it was. The spread is a process shift of the reference, so it has to be taken from the rail's other terms, the droop first.

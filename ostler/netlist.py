@@ -8,7 +8,7 @@ class NetlistError(Exception):
     pass
 
 
-MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_")
+MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_")
 
 
 def logical_lines(path, root, skip, seen=None):
@@ -56,7 +56,11 @@ def tokens(line):
 
 
 def transistors(deck, root, skip=()):
-    """List of (instance path, drain, gate, source, body) node names, lower case."""
+    """List of (instance path, drain, gate, source, body, polarity) of every transistor.
+
+    Node names are lower case; polarity is "n" or "p", from the kit's model name. A bare
+    M element, whose polarity is not in its line, is an error.
+    """
     subcircuits = {}
     top = []
     current = None
@@ -103,10 +107,13 @@ def transistors(deck, root, skip=()):
             model = nets.pop()
             path = prefix + name
             nodes = [mapping.get(n, n if n == "0" else f"{prefix}{n}") for n in nets]
-            if MOS_MODEL.match(model) or name[0] == "m":
+            kit = MOS_MODEL.match(model)
+            if name[0] == "m" and not kit:
+                raise NetlistError(f"{path}: the polarity of model {model} is not known")
+            if kit:
                 if len(nodes) != 4:
                     raise NetlistError(f"{path}: {len(nodes)} terminals on a transistor")
-                found.append((path, *nodes))
+                found.append((path, *nodes, kit.group(1)))
             elif model in subcircuits:
                 _, ports, body = subcircuits[model]
                 if len(ports) != len(nodes):

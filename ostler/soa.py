@@ -1,5 +1,9 @@
 """Post script of the soa bench: worst |Vgs|, |Vgd| and |Vds| of every transistor.
 
+The kit's 5 V devices are symmetric, and an extracted netlist names their two diffusions
+in either order, so the source is taken from the bias at each time point: the lower
+diffusion of an nfet, the higher one of a pfet; the other is the drain.
+
 Usage: python3 -m ostler.soa [FOLDER] [--raw PATTERN]
 Reads run.sp and every raw file that matches PATTERN (soa_*.raw by default) in the run
 folder (SIGNOFF_DIR by default). The deck's includes are followed from the project root,
@@ -31,8 +35,10 @@ def worst(devices, runs):
                 raise SoaError(f"{run_name}: node {name} is not in the raw file")
             return data[name]
 
-        for path, drain, gate, source, _body in devices:
-            vd, vg, vs = node(drain), node(gate), node(source)
+        for path, drain, gate, source, _body, polarity in devices:
+            va, vg, vb = node(drain), node(gate), node(source)
+            low, high = np.minimum(va, vb), np.maximum(va, vb)
+            vs, vd = (low, high) if polarity == "n" else (high, low)
             for key, value in (("vgs", vg - vs), ("vgd", vg - vd), ("vds", vd - vs)):
                 peak = float(np.max(np.abs(value)))
                 if peak > result[key][0]:

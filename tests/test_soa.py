@@ -26,10 +26,49 @@ def quiet(time):
 
 def test_flattens_hierarchy():
     devices = netlist.transistors(os.path.join(CASE, "run.sp"), CASE)
-    assert ("xdut.xlow", "out", "in", "0", "0") in devices
-    assert ("xdut.xhigh", "xdut.bst", "xdut.mid", "out", "out") in devices
-    assert ("xdut.xinner.xp", "xdut.mid", "in", "vdd", "vdd") in devices
+    assert ("xdut.xlow", "out", "in", "0", "0", "n") in devices
+    assert ("xdut.xhigh", "xdut.bst", "xdut.mid", "out", "out", "n") in devices
+    assert ("xdut.xinner.xp", "xdut.mid", "in", "vdd", "vdd", "p") in devices
     assert len(devices) == 3
+
+
+def test_bare_m_element_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("* bare element\nm1 d g s b mymodel\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.transistors(str(tmp_path / "run.sp"), str(tmp_path))
+
+
+ORDER = os.path.join(os.path.dirname(__file__), "cases", "soa_order")
+
+
+def order_run(time, hi, lo, gn, gp):
+    zero = 0 * time
+    return {"time": time, "v(hi)": zero + hi, "v(lo)": zero + lo,
+            "v(gn)": zero + gn, "v(gp)": zero + gp, "v(xdut.bst)": zero}
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_source_follows_bias_in_either_order(tmp_path, capsys, order):
+    # both off with the gate at their source: the nfet's source is the lower diffusion,
+    # the pfet's the higher one, whichever the netlist names first
+    shutil.copy(os.path.join(ORDER, order, "run.sp"), tmp_path / "run.sp")
+    write_raw(tmp_path / "soa_a.raw", order_run(np.linspace(0, 1e-6, 11), 6.0, 0.0, 0.0, 6.0))
+    assert soa.main(["soa", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "vgs_max_v = 0\n" in out
+    assert "vgd_max_v = 6\n" in out
+    assert "vds_max_v = 6\n" in out
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_conducting_nfet_in_either_order(tmp_path, capsys, order):
+    # nfet on, 4 V above the lower diffusion and 3 V above the higher; pfet quiet
+    shutil.copy(os.path.join(ORDER, order, "run.sp"), tmp_path / "run.sp")
+    write_raw(tmp_path / "soa_a.raw", order_run(np.linspace(0, 1e-6, 11), 1.0, 0.0, 4.0, 1.0))
+    assert soa.main(["soa", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "vgs_max_v = 4\n" in out and "worst vgs: xn" in out
+    assert "vgd_max_v = 3\n" in out and "worst vgd: xn" in out
 
 
 def test_known_maximum(tmp_path, capsys):
@@ -51,12 +90,14 @@ def test_overstress_either_direction(tmp_path, capsys, sign):
     run["v(vdd)"] = 0 * time
     run["v(xdut.bst)"] = 0 * time
     run["v(out)"] = 0 * time - sign * 6.0
-    # xhigh: vgs = 0 - out; xlow: vgd = in - out; every other difference is smaller
+    # every gate at 0 V; out 6 V below ground is the source of both nfets (|Vgs| 6 V),
+    # out 6 V above ground is their drain (|Vgd| 6 V)
     folder = folder_with(tmp_path, {"soa_a": run})
     assert soa.main(["soa", str(folder)]) == 0
     out = capsys.readouterr().out
-    assert "vgs_max_v = 6\n" in out and "worst vgs: xdut.xhigh" in out
-    assert "vgd_max_v = 6\n" in out and "worst vgd: xdut.xlow" in out
+    assert f"vgs_max_v = {6 if sign > 0 else 0}\n" in out
+    assert f"vgd_max_v = {0 if sign > 0 else 6}\n" in out
+    assert "vds_max_v = 6\n" in out
 
 
 def test_drain_and_source_are_told_apart(tmp_path, capsys):
