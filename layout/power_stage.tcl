@@ -84,7 +84,7 @@ proc gate {x y nf w side end fingers} {
 proc ring {x y nf y1 y2} {
     set half [expr {$nf / 2.0 * $::pitch + 0.67}]
     foreach side [list [expr {$x - $half}] [expr {$x + $half}]] {
-        stack [expr {$side - 0.13}] [expr {$y + $y1}] [expr {$side + 0.13}] [expr {$y + $y2}]
+        stack [expr {$side - 0.13}] [expr {$y + min($y1, $y2)}] [expr {$side + 0.13}] [expr {$y + max($y1, $y2)}]
     }
 }
 
@@ -97,6 +97,22 @@ proc pin {name layer x1 y1 x2 y2} {
 proc name {text layer x1 y1 x2 y2} {
     box [u $x1] [u $y1] [u $x2] [u $y2]
     label $text c $layer
+}
+
+# last stage, 12 um a finger, with its drain on the side given (1 above the
+# centre, -1 below) taken to a gate track and its gate to an input track
+proc driver {name type x y nf side track input} {
+    device sky130_fd_pr__${type}_g5v0d10v5 $name $x $y w 12 nf $nf {*}$::fet
+    buses $x $y $nf 12 [expr {$side < 0}]
+    ring $x $y $nf [expr {-5.4 * $side}] [expr {-0.8 * $side}]
+
+    set half [expr {$nf / 2.0 * $::pitch}]
+    set drain [expr {$y + 0.5 * $side}]
+    set far [expr {$track + ($side > 0 ? 0.8 : 0)}]
+    rect metal3 [expr {$x - $half + 0.1}] [expr {min($drain, $far)}] [expr {$x + $half - 0.1}] [expr {max($drain, $far)}]
+    via via2 [expr {$x - 0.3}] [expr {$track + 0.26}] [expr {$x + 0.3}] [expr {$track + 0.54}]
+    gate $x $y $nf 12 [expr {-$side}] [expr {$input + ($side > 0 ? 0 : 0.8)}] [list $x]
+    via via1 [expr {$x - 0.13}] [expr {$input + 0.27}] [expr {$x + 0.13}] [expr {$input + 0.53}]
 }
 
 # long poly resistor as segments joined in series by metal1; both ends come
@@ -141,8 +157,8 @@ for {set i 0} {$i < 4} {incr i} {
 }
 
 # gate tracks, segment 0 alone and segments 1 to 3 together
-rect metal2 75.5 42.2 142.8 43.0
-rect metal2 3.5 44.0 197.8 44.8
+rect metal2 75.5 42.2 147.3 43.0
+rect metal2 3.5 44.0 202.3 44.8
 rect metal2 75.5 2.6 142.6 3.4
 rect metal2 3.5 0.8 212.4 1.6
 name HG0 metal2 75.5 42.2 77.5 43.0
@@ -197,29 +213,17 @@ rect metal3 17.5 55.0 137.0 [expr {$switch_y - 0.5}]
 pin VDDH metal3 20.0 61.0 30.0 65.2
 pin BST metal3 20.0 55.0 30.0 60.0
 
-# high-side last stages in their own deep n-well at BST
-box 108um 23.4um 252um 89um
+# high-side last stages in a deep n-well at BST that holds nothing else, because
+# each square micron of it adds 0.12 fF from BST to VSS, charged from CBOOT as SW rises
+box 109um 23.4um 136um 44.6um
 sky130::mvdeep_nwell_draw
-set driver_y 34.0
-set drivers {
+foreach {name type x nf group} {
     xmnh1 nfet 113.0 3 1
     xmnh0 nfet 118.5 1 0
     xmph0 pfet 124.5 1 0
     xmph1 pfet 130.5 3 1
-}
-foreach {name type x nf group} $drivers {
-    device sky130_fd_pr__${type}_g5v0d10v5 $name $x $driver_y w 12 nf $nf {*}$fet
-    buses $x $driver_y $nf 12 0
-    ring $x $driver_y $nf -5.4 -0.8
-
-    # drain up to its gate track, gate down to its input track
-    set half [expr {$nf / 2.0 * $pitch}]
-    set track [lindex $high_track $group]
-    rect metal3 [expr {$x - $half + 0.1}] [expr {$driver_y + 0.5}] [expr {$x + $half - 0.1}] [expr {$track + 0.8}]
-    via via2 [expr {$x - 0.3}] [expr {$track + 0.26}] [expr {$x + 0.3}] [expr {$track + 0.54}]
-    set input [lindex {25.4 24.0} $group]
-    gate $x $driver_y $nf 12 -1 $input [list $x]
-    via via1 [expr {$x - 0.13}] [expr {$input + 0.27}] [expr {$x + 0.13}] [expr {$input + 0.53}]
+} {
+    driver $name $type $x 34.0 $nf 1 [lindex $high_track $group] [lindex {25.4 24.0} $group]
 }
 rect metal2 118.0 25.4 125.0 26.2
 rect metal2 112.5 24.0 131.0 24.8
@@ -230,25 +234,13 @@ rect metal3 122.6 28.4 137.0 33.5
 rect metal3 134.0 28.4 137.0 60.0
 
 # low-side last stages in the substrate, drains below the centre
-set low_driver_y 11.0
-set drivers {
+foreach {name type x nf group} {
     xmnl1 nfet 112.0 3 1
     xmnl0 nfet 117.5 1 0
     xmpl0 pfet 123.5 1 0
     xmpl1 pfet 129.5 3 1
-}
-foreach {name type x nf group} $drivers {
-    device sky130_fd_pr__${type}_g5v0d10v5 $name $x $low_driver_y w 12 nf $nf {*}$fet
-    buses $x $low_driver_y $nf 12 1
-    ring $x $low_driver_y $nf 0.8 5.4
-
-    set half [expr {$nf / 2.0 * $pitch}]
-    set track [lindex $low_track $group]
-    rect metal3 [expr {$x - $half + 0.1}] $track [expr {$x + $half - 0.1}] [expr {$low_driver_y - 0.5}]
-    via via2 [expr {$x - 0.3}] [expr {$track + 0.26}] [expr {$x + 0.3}] [expr {$track + 0.54}]
-    set input [lindex {18.6 20.0} $group]
-    gate $x $low_driver_y $nf 12 1 [expr {$input + 0.8}] [list $x]
-    via via1 [expr {$x - 0.13}] [expr {$input + 0.27}] [expr {$x + 0.13}] [expr {$input + 0.53}]
+} {
+    driver $name $type $x 11.0 $nf -1 [lindex $low_track $group] [lindex {18.6 20.0} $group]
 }
 rect metal2 117.0 18.6 124.0 19.4
 rect metal2 111.5 20.0 130.0 20.8
@@ -267,16 +259,34 @@ via via3 101.3 61.5 103.7 64.5
 # SW on metal2 under the decoupling
 rect metal3 101.0 22.0 106.0 28.4
 via via2 101.5 22.66 105.5 22.94
-rect metal2 101.0 22.4 247.0 23.2
+rect metal2 101.0 22.4 251.6 23.2
 
-# gate pull-downs: high side in the BST well, low side in the substrate
-foreach {name x track} {xrh0 167.0 42.2 xrh1 222.0 44.0} {
+# high-side gate pull-downs in a deep n-well of their own at PVDD, so that
+# their p-well stays at SW without loading BST
+box 142.5um 26.9um 255.1um 89um
+sky130::mvdeep_nwell_draw
+
+# well ties up to the PVDD row, landing on metal3 above the plates' keep-out
+foreach x {150.0 240.0} {
+    via mcon $x 88.945 [expr {$x + 8.0}] 89.115
+    via via1 $x 88.9 [expr {$x + 8.0}] 89.16
+    rect metal2 [expr {$x - 0.06}] 88.84 [expr {$x + 8.06}] 94.4
+    via via2 $x 93.41 [expr {$x + 8.0}] 94.34
+    via via3 $x 93.42 [expr {$x + 8.0}] 94.33
+}
+
+# high-side pull-downs, each guard ring tied to SW at its SW end
+foreach {name x track} {xrh0 171.5 42.2 xrh1 226.5 44.0} {
     lassign [resistor $name $x 58.0 60 50] gate_end sw_end end_y
     rect metal2 [expr {$gate_end - 0.3}] [expr {$end_y - 0.5}] [expr {$gate_end + 0.3}] [expr {$track + 0.8}]
     via via1 [expr {$gate_end - 0.13}] [expr {$end_y - 0.3}] [expr {$gate_end + 0.13}] [expr {$end_y + 0.3}]
     rect metal2 [expr {$sw_end - 0.3}] 22.4 [expr {$sw_end + 0.3}] [expr {$end_y + 0.5}]
     via via1 [expr {$sw_end - 0.13}] [expr {$end_y - 0.3}] [expr {$sw_end + 0.13}] [expr {$end_y + 0.3}]
+    via mcon [expr {$sw_end - 0.085}] [expr {$end_y - 1.73}] [expr {$sw_end + 0.085}] [expr {$end_y - 1.56}]
+    via via1 [expr {$sw_end - 0.13}] [expr {$end_y - 1.775}] [expr {$sw_end + 0.13}] [expr {$end_y - 1.515}]
 }
+
+# low-side pull-downs in the substrate
 foreach {name x track} {xrl0 175.2 2.6 xrl1 245.0 0.8} {
     lassign [resistor $name $x 10.75 80 12.5] gate_end vss_end end_y
     rect metal2 [expr {$gate_end - 0.3}] $track [expr {$gate_end + 0.3}] [expr {$end_y + 0.5}]
