@@ -8,7 +8,8 @@
 .param tank_i0=0 tank_vc0=0 ok_init=0
 .save v(pwm) v(sw) v(vddh) v(xdut.bst) v(xdut.bgood) v(xdut.ok) i(vpvdd)
 + v(xdut.xps.hg0) v(xdut.lg0)
-.tran 0.5n {tstop}
+* steps of up to 2 ns between edges, to save CPU
+.tran 0.5n {tstop} 0 2n
 .control
 set num_threads=1
 run

@@ -155,7 +155,10 @@ Simulation time
    With a maximum step of 20 ps every whole-circuit microsecond took about eight minutes. A maximum step of 0.5 ns, KLU and loosened tolerances (reltol 2e-3, abstol 1e-10, vntol 5e-6) bring it to about one minute, and moved the dead time by under 0.1 ns in the spread bench at tt.
 
 Bandgap start-up nodes below ground
-   In the startup bench the inner nodes of the long-channel pfet chain that holds the bandgap's start-up current fall to about -24 V for a nanosecond after EN rises, which no charge path in the circuit explains, in the same way as the packet-logic stack before. The stress that the soa script prints for the startup runs (up to about 30 V on those devices) comes from these nodes. It gates no row, and the chain is not changed yet.
+   In the startup bench the inner nodes of the five 20 um pfets that pull the bandgap's start-up node SU up fell to about -25 V for a nanosecond after EN rose, for the same reason as in the hold channel above: their gates were switched by ENB. With the gates tied to VSS and a short switch at the VDDH end, SU1 still fell to -30 V, because the switch stepped the source of the first long device by 3 V and a pfet diffusion has no junction that clamps below VSS. The switch (MPSUE, 0.5 um) now sits at the SU end. The chain is always on and rests at VDDH while EN is low, so its nodes only fall when MPSUE closes, and a pfet diffusion pushed the other way is clamped by its n-well. The startup bench at tt in the fast range then gives |Vgd| 6.0 V and |Vds| 7.6 V at most, and the rail reaches 90% in 3.44 us (design run).
+
+Start-up time after the preset change
+   With the PG, SETPOINT and clamp-stack preset gone (operating point note below), the empty-rail startup bench starts SETPOINT from its own operating point with EN low instead of from 2.65 V, and the rail takes longer to reach 90%: 3.44 us at tt in the fast range against 2.19 us in the sign-off of commit bde3682, 6.32 us at tt and 7.32 us at ss_hot in the low range (design runs, limit 10 us). The old preset was not a state the circuit reaches, so the longer figures stand. This is also why CBOOT is not enlarged against the droop (below): 33% more CBOOT would take the low range at ss_hot to about 9.7 us.
 
 Crossed corners
    Each block's shortest bench was run once, outside the sign-off, at five corners that cross the locked ones: ss at -40 C and at 85 C with 5.25 V, ff at 85 C with 4.5 V, and passives against transistors (ss at 85 C and 4.5 V with resistors and capacitors low, ff at -40 C and 5.25 V with them high). level_shifter, nonoverlap and power_stage work at all five: every dead time is positive, 1.51 to 3.52 ns at code 4, and the high-side on-resistance of the extracted core is 1.14 to 1.77 ohm. Code 7 gives up to 4.8 ns at the cold and high-supply crossings, which only matters if the trim picks it. The start-up from an empty rail first failed at both cold crossings with 5.25 V, because a 0.8 pF capacitor on VPB had slowed the bandgap loop (reference moved by the bias kicks, above); without it the rail reaches 90% in 2.4 us at ff_cold. The rail in the function bench at 50% duty misses its window at four crossings: up to 4.55 V at ss, -40 C, 5.25 V, 4.44 V at ff, -40 C, 5.25 V with passives high, down to 3.82 V at ff, 85 C, 4.5 V, and 3.91 V at ss, 85 C, 4.5 V with passives low. The trip point of the loop moves by about -1.8 mV/K and +0.2 V/V of VDDH, more than the reference and the divider explain, so the rest comes from the sampling and is not found yet. In the low range at ss, -40 C, 5.25 V the operating point failed and the run started from a transient one with the rail at 1.9 V, and two cycles were missed. These stand in signoff/pending (crossed_corners).
@@ -171,3 +174,6 @@ Logic overshoot against the gate limit
 
 Reference low at the slow corner
    The rail's trip point is VREF over the tap ratio, and VREF comes out 1.1995 V at tt and 27 C, 1.1931 V at ss and -40 C, 1.1657 V at ss and 85 C and 1.2017 V at ff and -40 C (operating points of uvlo alone at VDDH = 4.75 V). The 34 mV at ss_hot alone moves the trip point down by about 0.12 V, which is most of why the rail's lowest value at ss_hot sits near 3.97 V while tt sits near 4.13 V. Two changes were tried in the same runs and not kept. A longer R2 (175 um instead of 165 um) flattens VREF over temperature at tt but leaves ss 17 to 30 mV below tt at both ends, because the ss corner shifts the whole curve. Sizing the second-stage nfet of the error amplifier for the current density of its load (4 um instead of 2 um) moves VREF by 6 mV at every corner and leaves the spread as it was. The spread is a process shift of the reference, so it has to be taken from the rail's other terms, the droop first.
+
+Charge taken from CBOOT while the high side is on
+   The droop row measures the highest rail in the low phase less the rail at the end of the next high phase. With the BST well cut to the last stages (the pull-down resistors moved to a deep n-well of their own at PVDD), the extracted BST net has 0.09 pF to VSS instead of 1.19 pF, and the droop fell from 0.101 to 0.090 V at tt and from 0.119 to 0.106 V at ff_cold (fast bench, design runs). Zero-volt sources in series with each block's BST port and with CBOOT (fast bench, ff_cold, last period) show where the rest goes: of 21.5 pC that CBOOT gives at the rise of SW, 16.3 pC go into power_stage (the gate charge of the four segments and the last stages), 4.3 pC into the floating logic of hs_driver, 0.6 pC into the rail divider and 0.2 pC into the well junctions. Over the rest of the high phase a further 3.5 pC leave, about 24 uA inside hs_driver and 7 uA in power_stage, which is more than the 5 uA of floating quiescent current that the design review allowed. rail_droop stays open; the floating quiescent current and the logic's share of the rise are the next terms to cut.

@@ -17,7 +17,8 @@ xhs HI LON OK SETPOINT RANGE_H PG BST SW HIN0 HIN1 VDDH VSS hs_driver
 
 * totem pole and bootstrap switch
 xps HIN0 HIN1 LIN0 LIN1 PG BST SW LG0 PVDD VDDH VSS power_stage
-* junctions of the deep n-well at BST, which the extraction leaves out
+* junctions of the deep n-well at BST; the extraction holds their area capacitance
+* but not their diodes, so about 60 fF is counted twice
 cdpw BST SW 0.049p
 xdnw VSS BST sky130_fd_pr__model__parasitic__diode_ps2dn area=572.4 perim=96.4
 
