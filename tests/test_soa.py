@@ -41,20 +41,21 @@ def test_bare_m_element_fails(tmp_path):
 ORDER = os.path.join(os.path.dirname(__file__), "cases", "soa_order")
 
 
-def order_run(time, hi, lo, gn, gp):
-    zero = 0 * time
-    return {"time": time, "v(hi)": zero + hi, "v(lo)": zero + lo,
-            "v(gn)": zero + gn, "v(gp)": zero + gp, "v(xdut.bst)": zero}
+def order_out(tmp_path, capsys, order, hi, lo, gn, gp):
+    shutil.copy(os.path.join(ORDER, order, "run.sp"), tmp_path / "run.sp")
+    zero = np.zeros(11)
+    run = {"time": np.linspace(0, 1e-6, 11), "v(hi)": zero + hi, "v(lo)": zero + lo,
+           "v(gn)": zero + gn, "v(gp)": zero + gp, "v(xdut.bst)": zero}
+    write_raw(tmp_path / "soa_a.raw", run)
+    assert soa.main(["soa", str(tmp_path)]) == 0
+    return capsys.readouterr().out
 
 
 @pytest.mark.parametrize("order", ["ab", "ba"])
 def test_source_follows_bias_in_either_order(tmp_path, capsys, order):
     # both off with the gate at their source: the nfet's source is the lower diffusion,
     # the pfet's the higher one, whichever the netlist names first
-    shutil.copy(os.path.join(ORDER, order, "run.sp"), tmp_path / "run.sp")
-    write_raw(tmp_path / "soa_a.raw", order_run(np.linspace(0, 1e-6, 11), 6.0, 0.0, 0.0, 6.0))
-    assert soa.main(["soa", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
+    out = order_out(tmp_path, capsys, order, hi=6.0, lo=0.0, gn=0.0, gp=6.0)
     assert "vgs_max_v = 0\n" in out
     assert "vgd_max_v = 6\n" in out
     assert "vds_max_v = 6\n" in out
@@ -63,10 +64,7 @@ def test_source_follows_bias_in_either_order(tmp_path, capsys, order):
 @pytest.mark.parametrize("order", ["ab", "ba"])
 def test_conducting_nfet_in_either_order(tmp_path, capsys, order):
     # nfet on, 4 V above the lower diffusion and 3 V above the higher; pfet quiet
-    shutil.copy(os.path.join(ORDER, order, "run.sp"), tmp_path / "run.sp")
-    write_raw(tmp_path / "soa_a.raw", order_run(np.linspace(0, 1e-6, 11), 1.0, 0.0, 4.0, 1.0))
-    assert soa.main(["soa", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
+    out = order_out(tmp_path, capsys, order, hi=1.0, lo=0.0, gn=4.0, gp=1.0)
     assert "vgs_max_v = 4\n" in out and "worst vgs: xn" in out
     assert "vgd_max_v = 3\n" in out and "worst vgd: xn" in out
 

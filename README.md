@@ -80,7 +80,7 @@ The failures at ss_cold in the low range (efficiency, bad cycles, the rail's ext
 
 ## Verification
 
-The sign-off runs every bench at the four corners of the locked limits (tt at 5.0 V and 27 C; ss_cold and ss_hot at 4.5 V, -40 and 85 C with high resistance and capacitance; ff_cold at 5.25 V and -40 C with low resistance and capacitance), the soa bench at 5.25 V, and the rail and spread benches over fixed-seed mismatch samples at tt. The function and soa decks take range_fast and duty as parameters and run one transient each, so signoff runs the cases side by side. Every deck runs ngspice on one thread with `klu reltol=2e-3 abstol=1e-10 vntol=5e-6`. The steady-state decks preset at t = 0, from an estimate of their settled values: SW at 0 V with CBOOT at 4.2 V across the plates and both high-side latches reset, the tank current and capacitor voltage for their duty and range, PG at the rail and the clamp stack at the set point, the hold capacitor of the rail loop at 1.65 V, the rail samples near their taps and the OK latch set. The whole-circuit decks also preset the series node of the sample-window gate, which floats in the operating point. They settle for a few carrier periods and measure whole periods after that. The startup and poweron decks start with the OK latch clear and the load at rest.
+The sign-off runs every bench at the four corners of the locked limits (tt at 5.0 V and 27 C; ss_cold and ss_hot at 4.5 V, -40 and 85 C with high resistance and capacitance; ff_cold at 5.25 V and -40 C with low resistance and capacitance), the soa bench at 5.25 V, and the rail and spread benches over fixed-seed mismatch samples at tt. The function and soa decks take range_fast and duty as parameters and run one transient each, so signoff runs the cases side by side. Every deck runs ngspice on one thread with `klu reltol=2e-3 abstol=1e-10 vntol=5e-6`. The steady-state decks preset at t = 0, from an estimate of their settled values: SW at 0 V with CBOOT at 4.2 V across the plates and both high-side latches reset, the tank current and capacitor voltage for their duty and range, the hold capacitor of the rail loop at 1.65 V, the rail samples near their taps and the OK latch set. The whole-circuit decks also preset the series node of the sample-window gate, which floats in the operating point, and, with the supplies up and EN high, the bandgap's nodes at their running values, because the bandgap has a second, zero-current operating point. They settle for a few carrier periods and measure whole periods after that. The startup and poweron decks start with the OK latch clear and the load at rest.
 
 | Figure | Definition used by the post scripts |
 |---|---|
@@ -88,7 +88,7 @@ The sign-off runs every bench at the four corners of the locked limits (tt at 5.
 | bad cycles | periods from one PWM rise to the next without exactly one SW pulse above 90% of VDDH, back below 10%, with its width at VDDH/2 within 10 ns of the input's |
 | dead time | from the last off-going gate-source voltage of the active segments falling through 0.5 V to the first on-going one rising through it, so segments 1 to 3 count in the fast range |
 | rail droop | highest rail in the low phase less the rail at the end of the next high phase |
-| stress | largest \|Vgs\|, \|Vgd\| and \|Vds\| of every MOSFET of the flattened netlist in each soa run (both ranges at 25% and 75% duty, EN falling mid-cycle in the 75% runs), code 0; the same script prints the stress of the startup runs |
+| stress | largest \|Vgs\|, \|Vgd\| and \|Vds\| of every MOSFET of the flattened netlist in each soa run, with the source taken at each time point as the lower diffusion of an nfet and the higher of a pfet, since the extraction names the diffusions of the symmetric devices in either order (both ranges at 25% and 75% duty, EN falling mid-cycle in the 75% runs), code 0; the same script prints the stress of the startup runs |
 | rail at 90% | from the rise of EN until the rail last crosses 90% of its value at the end of the run, from an empty CBOOT |
 
 The trim bench is a command (`python3 -m ostler.trim signoff`): it sweeps the eight codes at 27 C in each range, picks the code whose mean dead time is nearest 2.5 ns, and reruns that code and codes 0 and 7 at the corner's temperature. The chosen codes are 3 (fast) and 1 (low) at the slow corners, 3 and 1 at tt, and 6 and 4 at ff_cold. `make trim RANGE=fast` runs the same sweep at tt and writes build/trim/fast.code.
@@ -122,4 +122,4 @@ Each fault is a patch that the sign-off applies to a copy of the project before 
 
 ### Unit tests
 
-`python3 -m pytest tests` runs the tests of the raw-file reader, the measurements (known pulse trains for bad cycles, delay and dead time with the worst segment in either order, efficiency of known powers, rail extremes and droop), the stress script (a known maximum, overstress of either sign, drain and source told apart, the worst run in either order, the choice of raw files, a missing node, a missing or garbled raw file), the post scripts (known waveforms for the fast, function and startup benches, a missing or garbled range, a missing supply or raw file) and the trim choice (unequal codes in both orders, an unknown range that writes nothing).
+`python3 -m pytest tests` runs the tests of the raw-file reader, the measurements (known pulse trains for bad cycles, delay and dead time with the worst segment in either order, efficiency of known powers, rail extremes and droop), the stress script (a known maximum, overstress of either sign, drain and source told apart, the source taken from the bias with the diffusions named in either order, a bare M element refused, the worst run in either order, the choice of raw files, a missing node, a missing or garbled raw file), the post scripts (known waveforms for the fast, function and startup benches, a missing or garbled range, a missing supply or raw file) and the trim choice (unequal codes in both orders, an unknown range that writes nothing).
