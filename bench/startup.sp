@@ -8,8 +8,7 @@
 * the load rests until the driver starts, and the rail is preset across the plates;
 * in the charged case both high-side latches start set, the high side on and SW at PVDD
 .param tank_i0=0 tank_vc0=0 ok_init=0 hs_init={charged} sw_init={vdd*charged}
-* steps of up to 2 ns between edges, to save CPU
-.tran 0.5n {tstop} 0 2n
+.tran 0.5n {tstop}
 .control
 set num_threads=1
 run

@@ -44,9 +44,9 @@ The project needs `signoff`, the sign-off tool of this workplace, besides ngspic
 |---|---|
 | level_shifter | VDDL input inverter of thin-oxide devices, cross-coupled pfet_g5v0d10v5 loads over nfet_g5v0d10v5 pull-downs, VDDH output buffers; six instances (PWM, EN, RANGE, TRIM0 to TRIM2) |
 | nonoverlap | cross-coupled NOR pair with a current-starved delay cell in each feedback path, starved from IBIAS by an always-on leg of eight units, the three trim bits (4, 2, 1 units) and one fast-range unit; a low-side delay matched to the floating path; low-side pre-drivers (LIN1 held off in the low range); LON once LG0 is near VDDH |
-| hs_driver | edge pulses on HI, gated by OK (and by RANGE for segments 1 to 3); three cascoded set and reset channels into 10 kohm floating loads, each node clamped to BST; reset-preferring NOR latches; a floating supply detector that keeps the pre-drivers off below about 2.1 V of rail; CBOOT of 160 cap_mim_m3_1 cells (290 pF); the PG pump, a 1.35 pF capacitor driven from LON through a 10 um pull-up so that PG rises in about 2 ns; the replica clamp, two diode-connected 80 um nfets from PG to SETPOINT behind a switch that PE turns on ahead of the pump edge; outside the pump pulse PG held at the lower of VDDH and BST |
+| hs_driver | edge pulses on HI, gated by OK (and by RANGE for segments 1 to 3); three cascoded set and reset channels into 10 kohm floating loads, each node clamped to BST; reset-preferring NOR latches; a floating supply detector that keeps the pre-drivers off below about 2.1 V of rail; CBOOT of 160 cap_mim_m3_1 cells with 80 cap_mim_m3_2 cells stacked over them (435 pF); the PG pump, a 1.35 pF capacitor driven from LON through a 10 um pull-up so that PG rises in about 2 ns; the replica clamp, two diode-connected 80 um nfets from PG to SETPOINT behind a switch that PE turns on ahead of the pump edge; outside the pump pulse PG held at the lower of VDDH and BST |
 | power_stage | four segments of 325 um high-side and 275 um low-side nfet_g5v0d10v5 (L 0.5 um), gates strapped as segment 0 (HG0, LG0) and segments 1 to 3 (HG1, LG1); last inverters with gate pull-downs; the 800 um bootstrap switch from VDDH to BST; 31 pF of PVDD decoupling; drawn in Magic, 346 by 99 um |
-| uvlo | PNP bandgap with start-up (VREF 1.2 V, 2 pF), 10 uA IBIAS, BGOOD after a settling delay and above a VDDH lockout (4.3 V rising, 4.1 V falling); a 5 kohm divider across the CBOOT plates that conducts only in a 5 ns window from the rise of LON, with taps for 3.5, 3.7, 4.20, 4.25 and 4.30 V of rail; SW through a pfet follower, a matched follower of VSS, and VREF, all sampled with the taps onto 0.2 pF holds about 1 ns after the divider starts; five comparators that subtract the sampled SW; the OK latch (set at 3.7 V, cleared at 3.5 V); three decision latches; a 2.9 ns step pulse that moves a 1 pF hold capacitor by a small packet, or a larger one beyond 50 mV; a preset of two nfet thresholds while BGOOD is low; and a pfet follower from the hold capacitor to SETPOINT with 20 pF |
+| uvlo | PNP bandgap with start-up (VREF 1.2 V, 2 pF), 10 uA IBIAS, BGOOD after a settling delay and above a VDDH lockout (4.3 V rising, 4.1 V falling); a 5 kohm divider across the CBOOT plates that conducts only in a 5 ns window from the rise of LON, with taps for 3.5, 3.7, 4.20, 4.25 and 4.30 V of rail; SW through a pfet follower, a matched follower of VSS, and VREF through 3.7 kohm so that its hold takes the same switch charge, all sampled with the taps onto 0.2 pF holds about 1 ns after the divider starts; five comparators that subtract the sampled SW; the OK latch (set at 3.7 V, cleared at 3.5 V); three decision latches; a 2.9 ns step pulse that moves a 1 pF hold capacitor by a small packet, or a larger one beyond 50 mV; a preset of two nfet thresholds while BGOOD is low; and a pfet follower from the hold capacitor to SETPOINT with 20 pF |
 
 The five cells are xschem schematics in xschem/, each with its symbol, drawn with wires and the reason for each size beside its device; `make netlists` netlists them into build/netlist. The top level netlist/ostler_gate.spice instantiates the cells and carries the wire loads between them and the junctions of the deep n-well at BST. power_stage is drawn by one Magic script, layout/power_stage.tcl (`make layout`): four equal segments side by side, each high-side device above its low-side device, the high-side devices in a deep n-well of their own at PVDD inside a substrate ring, the high-side last stages alone in a deep n-well at BST, the high-side gate pull-downs in a deep n-well of their own at PVDD with their p-well at SW, the bootstrap switch on the edge of the high-side well and the PVDD decoupling stacked over the pull-down resistors (doc/power_stage_layout.png, written by doc/power_stage_layout.py). Every whole-circuit bench simulates its extracted netlist (capacitance only), and signoff/power_stage.toml judges its DRC, LVS, area and high-side on-resistance on its own.
 
