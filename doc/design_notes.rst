@@ -187,4 +187,4 @@ Rail walk at ff_cold from the preset
    The sign-off of commit ab05a84 read 4.443 V in the function bench at ff_cold in the fast range at 25% duty. The same run lengthened to 5 us shows the period peaks rising from 4.26 V to 4.443 V at 1.75 us and settling at 4.29 to 4.30 V after 4 us: the loop walked up from the fixed hold preset, which sits below its settled value there, and overshot. With RVS and CB2 (above) the 2 us run peaks at 4.37 V (design runs).
 
 Steps of 2 ns in the startup bench
-   Commit ab05a84 let the startup and poweron benches take steps of up to 2 ns between edges. The rail's t90 and the power-on settle did not move, but the stress that the soa script prints for the startup runs did: at ss_hot in the low range the series nodes of a NAND in uvlo (qb_0 and qb_1, under MNAQB1 and MNAQB2) jumped to 15 and 18 V within one step when BGOOD rose, and the printed |Vgd| reached 17.7 to 18.8 V, against 5.5 and 5.3 V with steps of 0.5 ns (design runs). A series node of a NAND cannot rise above its supply, so the jump is an artefact of the step, and the startup bench is back to steps of 0.5 ns. The poweron bench prints no stress and keeps the 2 ns steps.
+   Commit ab05a84 let the startup and poweron benches take steps of up to 2 ns between edges. The rail's t90 and the power-on settle did not move, but the stress that the soa script prints for the startup runs did: at ss_hot in the low range the series nodes of a NAND in uvlo (qb_0 and qb_1, under MNAQB1 and MNAQB2) jumped to 15 and 18 V within one step when BGOOD rose, and the printed |Vgd| reached 17.7 to 18.8 V, against 5.5 and 5.3 V with steps of 0.5 ns (design runs). A series node of a NAND cannot rise above its supply, so the jump is an artefact of the step, and the startup bench is back to steps of 0.5 ns. The poweron bench prints no stress and keeps the 2 ns steps. The same steps in the function bench saved 16% of its time but moved the rail by 2 mV, and in the loop bench they moved the rail's highest value by 13 mV, both more than the margins of rail_max and loop_rail_max at the time, so those benches keep steps of 0.5 ns (design runs).

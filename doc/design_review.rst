@@ -85,23 +85,23 @@ The plan was reviewed twice before and during the first cut, by reading the spec
    * - FC-1
      - Fast bench at tt, 50% duty: PG rose to 8.6 V, the switch charged CBOOT toward VDDH and the rail reached 4.98 V (5.24 V at ff_cold).
      - serious
-     - The clamped pump and the sampled set-point loop: PG is clamped at two replica thresholds above SETPOINT, the rail is sampled across the CBOOT plates in a window after each recharge, and SETPOINT moves by one packet a period.
-     - function bench at the four corners (rail_min, rail_max) and rail bench over mismatch, in the sign-off run of the README (commit bde3682, extracted power stage): 4.13 to 4.36 V at tt and 4.14 to 4.40 V at ff_cold over every duty and both ranges; 3.97 V at ss_hot at 95% duty in the fast range, and the low range at ss_cold lost its operating point, so both rows stay open; 4.07 to 4.38 V over ten mismatch samples at tt (met).
+     - The clamped pump and the sampled set-point loop: PG is clamped at two replica thresholds above SETPOINT, the rail is sampled across the CBOOT plates in a window after each recharge, and SETPOINT moves by one packet a period. VREF reaches its sample switch through 3.7 kohm, so that its hold takes the same switch charge as the taps' (design notes, rail held high by the switch charge of the samples).
+     - function bench at the four corners (rail_min, rail_max) and rail bench over mismatch, in the sign-off run of the README (commit b4773e0, extracted power stage): 4.159 to 4.328 V at tt and 4.036 to 4.374 V over every corner, duty and range (both rows met); 4.129 to 4.354 V over ten mismatch samples at tt (met).
    * - FC-2
      - Startup bench at tt: the operating point left SW at 0.245 V with BST held at 0 V, and the run collapsed at 47 ns.
      - serious
      - Every whole-circuit bench presets SW with BST across the plates and both high-side latches reset; the enable runs with forced-set latches preset SW at PVDD. The device that holds PG at BST outside LON takes PDB as its gate, so the pump can lift PG from an empty rail.
-     - startup and poweron benches at every corner, in the same run: the rail reaches 90% in 1.9 to 4.3 us after enable at every corner and in both ranges (rail_startup met), and the forced-set enable runs show no overlap; the poweron runs still do not finish in their limit (startup open).
+     - startup and poweron benches at every corner, in the same run: the rail reaches 90% in 2.69 to 7.32 us after enable (rail_startup met), the forced-set enable runs show no overlap (startup_overlap met), and after the slow ramp the switch node follows within 6.76 to 8.26 us (startup met). The startup runs print |Vgs| up to 6.27 V, |Vgd| up to 7.80 V and |Vds| up to 7.61 V, all at ff_cold.
    * - FC-3
      - The soa bench ran at 10% and 90% duty, away from the largest freewheeling current.
      - moderate
      - The soa deck runs one case a run at 25% and 75% duty in both ranges at 5.25 V, with EN falling mid-cycle above 50%. The diode stack from PG to BST is removed, the packet logic has its static inputs next to VDDH, the level-shift nodes are clamped to BST, and the gates that met SW below ground take VCAS or LON (design notes, stress at the freewheeling peak).
-     - soa bench at every corner, in the same run: the runs at 25% duty give |Vgd| of 6.2 to 7.8 V and |Vds| of 6.4 to 7.6 V, and |Vgs| of 5.85 to 6.09 V from logic overshoot; the runs at 75% duty, where EN falls, read 20 to 27 V on the new hold channel of hs_driver (design notes, long-channel sink of the hold channel). Open.
+     - soa bench at every corner, in the same run: |Vgd| 6.18 to 8.09 V and |Vds| 6.46 to 7.84 V (both met); |Vgs| 5.91 to 6.11 V from logic overshoot (soa_vgs open, design notes).
    * - FC-4
      - make typ ran the ten function cases one after another and stopped with make's error when a row missed.
      - moderate
      - The function and soa decks take range_fast and duty as parameters, one transient each, so signoff runs the cases in parallel. make typ reports the missed rows and fails only when a run could not simulate.
-     - make typ at tt on eight cores took 5 minutes while the loop was designed. The sign-off run used eight cores for most of its 65 minutes.
+     - make typ at tt on eight cores, commit b4773e0 with the extracted core: 6 minutes, every row met (rows missed at tt: none).
    * - FC-5
      - The schematics were written by a script and had no wires.
      - moderate
@@ -111,12 +111,12 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - Low range: the kit's pw2dn model appeared to drive 1.6 mA into SW.
      - moderate
      - Cause found: the combined library divides its tiny series resistance by the area, and the terminal current is quantised in steps of 3.906 mA (design notes, rail loop and p-well sections). The junctions of the new well arrangement are to use the kit's parameters with rs = 900.
-     - a testbench of the diode alone. The deep n-well at BST is in the benches as the kit's ps2dn diode and a 0.81 pF capacitor for its p-well, sized from the drawn well; the p-well junction at PVDD and its vertical PNP are not (npn_parasitic in signoff/pending).
+     - a testbench of the diode alone. The deep n-well at BST is in the benches as the kit's ps2dn diode (572 um², from the drawn well) and a 0.049 pF capacitor for the p-well junction that the extraction does not already hold; the p-well junctions at PVDD and their vertical PNP are not (npn_parasitic in signoff/pending).
    * - FC-7
      - The first sign-off took 330 CPU-minutes.
      - moderate
-     - Parallel runs, and the levers of the CPU budget measured one by one.
-     - the sign-off run in the README: 108 minutes on eight cores with the extracted core, the loop bench and the faults. The levers have not been measured one by one yet. Open (ci_time).
+     - Parallel runs, and the levers of the CPU budget measured one by one: steps of up to 2 ns between edges in the startup and poweron benches moved no figure of poweron and was kept there; in the startup bench it moved the printed stress by 12 V through a step artefact and was dropped (design notes); the same lever in the function and loop benches moved the rail by 2 and 13 mV, more than the margins of rail_max and loop_rail_max at the time, and was not applied.
+     - the sign-off run in the README: the whole .ci/run took 79 minutes on eight cores (554 CPU-minutes), the runs of the spec check about 540 CPU-minutes against a budget of 240. Open (ci_time).
    * - RV-1
      - A duty step moved the follower's end point faster than 15 mV steps follow.
      - serious
@@ -130,8 +130,8 @@ The plan was reviewed twice before and during the first cut, by reading the spec
    * - RV-3
      - The droop was 0.12 V at tt against a budget of 0.08 V.
      - moderate
-     - The droop is almost all the step at the rise of SW (gate charge of the segments), so CBOOT is 160 cells (290 pF).
-     - fast bench (rail_droop) on the extracted core: 0.101 V at tt, 0.081 and 0.083 V at the slow corners, 0.119 V at ff_cold; the drawn BST net and its deep n-well add about 1.9 pF to VSS (design notes). Open.
+     - The droop is almost all the step at the rise of SW (gate charge of the segments) and the rail divider's sense window; CBOOT is 160 cap_mim_m3_1 cells with 80 cap_mim_m3_2 cells stacked over them (435 pF), and the BST deep n-well holds only the last stages (design notes, charge taken from CBOOT).
+     - fast bench (rail_droop) on the extracted core, in the sign-off run of the README (commit b4773e0, extracted power stage): 0.060 V at tt, 0.048 V at both slow corners and 0.071 V at ff_cold (met).
    * - RV-4
      - The loop wound up while VDDH rose.
      - moderate
@@ -146,7 +146,7 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - The held taps ride on SW, so I*Ron of the low side at the sample would move the rail by about 3.5 times its value.
      - serious
      - Already in the circuit as built: SW is sampled in the same window, level shifted like VSS, and each comparator's second input pair subtracts it. The description given to the reviewer left this out.
-     - function bench at 25% and 75% duty, where the load current at the sample is largest: at tt the rail spans 4.06 to 4.27 V at 25% and 4.15 to 4.38 V at 75% over both ranges. The SW sample had to be level shifted first (design notes, switch node sample below VSS).
+     - function bench at 25% and 75% duty, where the load current at the sample is largest: in the sign-off run of the README (commit b4773e0, extracted power stage) the rail spans 4.159 to 4.328 V at tt over both ranges. The SW sample had to be level shifted first (design notes, switch node sample below VSS).
    * - RL-2
      - The clamp did not bound PG's peak, so at tt and ff the rail ended above 4.3 V at any SETPOINT.
      - serious

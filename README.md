@@ -34,7 +34,7 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` netlists the schematics, draws and extracts power_stage, and runs the whole circuit at the typical corner (efficiency and driver loss in the fast range, efficiency in the low range, and the function bench over five duty cycles in each range), twelve runs side by side, and prints each figure with its row's verdict. Its last line names the rows that missed; it fails only when a run could not simulate. It took 5 minutes on eight cores on the schematic core; with the extracted core it was not timed again. `make test` netlists the schematics and draws the layout from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the open items of signoff/pending. `make trim RANGE=fast` (or `RANGE=low`) is the production trim: it sweeps the eight dead-time codes at 27 C, prints the dead time against code and writes the chosen code to build/trim/RANGE.code.
+`make typ` netlists the schematics, draws and extracts power_stage, and runs the whole circuit at the typical corner (efficiency and driver loss in the fast range, efficiency in the low range, and the function bench over five duty cycles in each range), twelve runs side by side, and prints each figure with its row's verdict. Its last line names the rows that missed; it fails only when a run could not simulate. On commit b4773e0, with the extracted core, it took 6 minutes on eight cores (42 CPU-minutes, on a fresh clone after its `.ci/run`) and ended with `rows missed at tt: none`. `make test` netlists the schematics and draws the layout from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the open items of signoff/pending. `make trim RANGE=fast` (or `RANGE=low`) is the production trim: it sweeps the eight dead-time codes at 27 C, prints the dead time against code and writes the chosen code to build/trim/RANGE.code.
 
 The project needs `signoff`, the sign-off tool of this workplace, besides ngspice 45, xschem, Magic and the SKY130 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
 
@@ -52,31 +52,33 @@ The five cells are xschem schematics in xschem/, each with its symbol, drawn wit
 
 ## Results
 
-Figures from the sign-off run of signoff/ostler_gate.toml on commit bde3682 (`make test` inside `.ci/run` on a fresh clone, eight cores). power_stage is simulated from its extracted layout (capacitance only) in every bench, the other four cells from their schematics with estimated wire loads, so each figure below is extracted for the power stage and schematic for the rest. Rows in bold are not met and stand in signoff/pending. The function, rail and soa figures are the worst over both ranges and the duties of each row.
+Figures from the sign-off run of signoff/ostler_gate.toml on commit b4773e0 (`make test` inside `.ci/run` on a fresh clone, eight cores, empty HOME). Every whole-circuit bench simulates power_stage from its extracted layout (capacitance only) and the other four cells from their schematics with estimated wire loads, so each figure below is marked extracted where the power stage is in the bench and schematic where it is not. Rows in bold are not met and stand in signoff/pending. The function and soa figures are the worst over both ranges and the duties of each row, and the startup figures the worst over both ranges.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| efficiency, fast range (%) | at least 85 | 93.7 | 94.3 | 93.2 | 94.0 |
-| **efficiency, low range (%)** | at least 85 | 91.3 | **74.2** | 91.0 | 91.9 |
-| driver loss, fast range (mW) | at most 10 at tt | 1.99 | | | |
-| **bad cycles, both ranges, 5% to 95% duty** | 0 | 0 | **2** | 0 | 0 |
-| **floating rail, lowest (V)** | at least 4.0 | 4.13 | **3.25** | **3.97** | 4.14 |
-| **floating rail, highest (V)** | at most 4.4 | 4.36 | **4.49** | 4.19 | 4.40 |
-| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | **21.1** | **19.6** | **21.7** | **20.3** |
-| **largest \|Vgd\| at 5.25 V (V)** | at most 10.5 | **22.9** | **21.5** | **23.4** | **22.3** |
-| **largest \|Vds\| at 5.25 V (V)** | at most 10.5 | **26.3** | **24.8** | **26.9** | **25.5** |
-| **dead time after trim (ns)** | 1.0 to 4.0 | 2.41 to 2.64 | **no value** | **no value** | **no value** |
-| **delay, fast range (ns)** | at most 15 | 6.09 | **no value** | **no value** | **no value** |
-| rail at 90% after enable (us) | at most 10 | 3.32 | 4.32 | 4.32 | 3.31 |
-| **switch node follows after a slow ramp (us)** | at most 20 | **time-out** | **time-out** | **time-out** | **time-out** |
-| phase margin, bandgap and IBIAS loops (deg) | at least 45 | 75.8 | 76.8 | 77.1 | 73.9 |
-| high-side on-resistance (ohm), stretch | at most 4 at ss_hot | | | 1.78 | |
-| **rail droop over one high-side phase (V)**, own row | at most 0.08 | **0.101** | **0.081** | **0.083** | **0.119** |
-| rail of the efficiency run, fast range (V), own rows | 4.0 to 4.4 | 4.21 to 4.36 | 4.23 to 4.33 | 4.01 to 4.17 | 4.22 to 4.39 |
+| Row | Limit | View | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| efficiency, fast range (%) | at least 85 | extracted | 93.6 | 94.4 | 93.3 | 94.3 |
+| efficiency, low range (%) | at least 85 | extracted | 90.7 | 92.4 | 91.1 | 91.7 |
+| driver loss, fast range (mW) | at most 10 at tt | extracted | 2.08 | 1.42 | 1.65 | 2.06 |
+| bad cycles, both ranges, 5% to 95% duty | 0 | extracted | 0 | 0 | 0 | 0 |
+| falls of OK in the same runs | 0 | extracted | 0 | 0 | 0 | 0 |
+| floating rail, lowest (V) | at least 4.0 | extracted | 4.159 | 4.191 | 4.036 | 4.183 |
+| floating rail, highest (V) | at most 4.4 | extracted | 4.328 | 4.322 | 4.201 | 4.374 |
+| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | extracted | **6.08** | **6.01** | **6.11** | **6.06** |
+| largest \|Vgd\| at 5.25 V (V) | at most 10.5 | extracted | 7.61 | 8.09 | 6.62 | 8.01 |
+| largest \|Vds\| at 5.25 V (V) | at most 10.5 | extracted | 7.38 | 7.83 | 6.86 | 7.84 |
+| dead time after trim (ns) | 1.0 to 4.0 | extracted | 2.44 to 2.64 | 2.04 to 2.83 | 2.26 to 3.08 | 2.23 to 2.59 |
+| delay, fast range (ns) | at most 15 | extracted | 6.10 | 6.36 | 7.45 | 5.25 |
+| rail at 90% after enable (us) | at most 10 | extracted | 6.32 | 5.33 | 7.32 | 4.31 |
+| both devices of a segment on at enable (ns) | 0 | extracted | 0 | 0 | 0 | 0 |
+| switch node follows after a slow ramp (us) | at most 20 | extracted | 7.01 | 8.26 | 7.76 | 6.76 |
+| phase margin, bandgap and IBIAS loops (deg) | at least 45 | schematic | 75.8 | 76.8 | 77.1 | 73.9 |
+| high-side on-resistance (ohm), stretch | at most 4 at ss_hot | extracted | | | 1.77 | |
+| rail droop over one high-side phase (V), own row | at most 0.08 | extracted | 0.060 | 0.048 | 0.048 | 0.071 |
+| rail of the efficiency run, fast range (V), own rows | 4.0 to 4.4 | extracted | 4.20 to 4.31 | 4.22 to 4.28 | 4.08 to 4.17 | 4.27 to 4.36 |
 
-Over ten mismatch samples at tt the rail bench (fast 25% and 95%, low 95%) spans 4.07 to 4.38 V, so both mismatch rows are met. The dead time before trim at code 4 over the mismatch samples at tt is 2.14 ns at its lowest (stretch row). The loop bench at tt keeps the rail within 4.09 to 4.36 V in the fast range through the duty step, the RANGE change and EN off and on, and within 4.09 to 4.42 V in the low range; the low range exceeds 4.4 V in the duty step (4.41 V) and in the tone (4.42 V). The limit cycle in steady state is 7 to 52 mV in the fast range and 21 to 47 mV in the low range (loop bench, last six periods of the duty-step and RANGE cases).
+The rail bench (fast range at 25% and 95%, low range at 95%) over ten mismatch samples at tt spans 4.129 to 4.354 V, so both mismatch rows are met. Before trim, at code 4, the dead time over twenty mismatch samples at tt is 2.38 to 2.94 ns, and the stretch row reads 2.26 ns at three sigma below its mean. The production trim absorbs that spread because it measures each part: it sweeps the eight codes at 27 C and keeps the code whose mean dead time is nearest 2.5 ns, and with steps of at most 0.34 ns a part anywhere in that spread ends within half a step of 2.5 ns at 27 C (from the step size, not a run); the four corners then give 2.04 to 3.08 ns after trim. The loop bench at tt keeps the rail within 4.151 to 4.319 V in the fast range and 4.131 to 4.368 V in the low range through the duty step, the RANGE change, EN off and on, and the 100 kHz tone, so both loop rows are met. Its limit cycle over the last six periods is 4 to 39 mV in the fast range; in the low range it is 30 mV after the duty step and 14 mV after the RANGE change, while the EN case (177 mV) and the tone (122 mV) end before the rail has settled. The startup runs print a stress of |Vgs| up to 6.27 V, |Vgd| up to 7.80 V and |Vds| up to 7.61 V, all at ff_cold; the |Vgs| above 5.5 V is the same logic overshoot as in the soa runs.
 
-The failures at ss_cold in the low range (efficiency, bad cycles, the rail's extremes) and the missing trim figures at three corners come from one cause: a preset of PG and the clamp stack in the benches, added late against a failure seen in another simulator mode, makes the operating point of those decks fail in the sign-off's mode, and the runs start from a transient one or stop (design notes, operating point of the low-range runs at ss_cold). The stress figures above 10 V come from a node of the new hold channel in hs_driver that the model drives 20 V below ground when EN falls; the runs at 25% duty, where EN stays high, give |Vgs| of 5.85 to 6.09 V (logic overshoot), |Vgd| of 6.2 to 7.8 V and |Vds| of 6.4 to 7.6 V. The power_stage configuration passes on its own: zero DRC errors in both decks, LVS match, area 34,170 um² (346 by 99 um), high-side on-resistance 1.14 to 1.78 ohm over tt, ss_hot and ff_cold. The timing model is not built, so its two rows have no value.
+|Vgs| is the one locked row that the extracted circuit misses at every corner: the fast edges of small logic gates overshoot both rails through the next stage's gate-drain capacitance (design notes, logic overshoot against the gate limit). The power_stage configuration passes on its own: zero DRC errors in KLayout's and Magic's decks, an LVS match, area 34,170 um² (346 by 99 um) and a high-side on-resistance of 1.14 to 1.77 ohm over tt, ss_hot and ff_cold, in the run of signoff/power_stage.toml inside the same `.ci/run`. The timing model is not built, so its two rows have no value.
 
 ## Verification
 
@@ -97,24 +99,24 @@ The rail loop is a sampled bang-bang loop, so it has no phase margin to show: it
 
 ### CPU per bench
 
-Measured in the sign-off run above, with eight runs in parallel on eight cores, so each figure is the wall time of single-threaded runs under full load, taken from the files of each run folder. A time-out is counted at its limit.
+Measured in the sign-off run above (commit b4773e0), with eight runs in parallel on eight cores, so each figure is the wall time of single-threaded runs under full load, taken from the times of the files in each run folder.
 
 | Bench | Runs, four corners | Simulated per run | Median per run | All runs |
 |---|---|---|---|---|
-| fast | 4 | 3 us | 7.5 min | 30 min |
-| low | 4 | 6 us | 7.4 min | 30 min |
-| function | 40 | 2 to 3.2 us | 3.5 min | 147 min |
-| rail | 10 samples at tt | 6 us | 7.4 min | 76 min |
-| soa | 16 | 1.25 to 5 us | 4.9 min | 75 min |
-| trim | 4 commands | 16.5 us at tt | 8.4 min | 46 min (three commands stopped early) |
-| startup | 16 | 3 to 8 us | 6.4 min | 102 min |
-| poweron | 4 | 11 us | | 60 min of time-outs at 15 min |
-| loop | 8 at tt | 4 to 16 us | 8.1 min | 57 min |
-| stability | 4 | .ac | 0.1 min | 0.4 min |
+| fast | 4 | 3 us | 3.5 min | 14 min |
+| low | 4 | 6 us | 3.3 min | 13 min |
+| function | 40 | 2 to 3.2 us | 3.1 min | 124 min |
+| rail | 10 samples at tt | 6 us | 7.0 min | 70 min |
+| soa | 16 | 1.25 to 5 us | 2.3 min | 37 min |
+| trim | 4 commands | 16.5 us at tt | 21.5 min | 86 min |
+| startup | 16 | 3 to 8 us | 4.0 min | 69 min |
+| poweron | 4 | 11 us | 12.5 min | 51 min |
+| loop | 8 at tt | 4 to 16 us | 6.2 min | 53 min |
+| stability | 4 | .ac | under 0.1 min | 0.1 min |
 | ron | 1 | 1 us | 0.7 min | 0.7 min |
-| spread | 20 samples at tt | 0.75 us | 1.9 min | 38 min |
+| spread | 20 samples at tt | 0.75 us | 1.1 min | 23 min |
 
-With the extracted core each run of the fast and low benches takes about 70% longer than on the schematic. The sign-off of signoff/ostler_gate.toml, with its two faults, took 108 minutes on eight cores (its spec check alone 95 minutes), against the 30 minutes aimed at, so ci_time stays in signoff/pending; signoff/power_stage.toml adds about 2 minutes. Since that run the poweron limit is 4 minutes, because its runs do not finish in any case, and one of two circuit faults that aimed at the same row was dropped. The levers of the budget (the largest time step, shorter windows from a good preset, fewer microseconds in the slow-ramp run) have not been measured one by one yet.
+The runs add up to about 540 CPU-minutes against the 240 of the budget. The spec check of signoff/ostler_gate.toml took 73 minutes on eight cores, its fault 5 minutes, signoff/power_stage.toml about 1 minute, and the whole `.ci/run` 79 minutes (554 CPU-minutes), against the 30 minutes aimed at, so ci_time stays in signoff/pending. One lever is kept: the poweron bench takes steps of up to 2 ns between edges, which left its settle time unchanged. The same lever in the startup bench moved the stress it prints by 12 V through a step artefact and was dropped, and in the function and loop benches it moved the rail by 2 and 13 mV, more than the margins of rail_max and loop_rail_max at the time, and was not applied (design notes).
 
 ### Planted faults
 
