@@ -161,7 +161,7 @@ Start-up time after the preset change
    With the PG, SETPOINT and clamp-stack preset gone (operating point note below), the empty-rail startup bench starts SETPOINT from its own operating point with EN low instead of from 2.65 V, and the rail takes longer to reach 90%: 3.44 us at tt in the fast range against 2.19 us in the sign-off of commit bde3682, 6.32 us at tt and 7.32 us at ss_hot in the low range (design runs, limit 10 us). The old preset was not a state the circuit reaches, so the longer figures stand. CBOOT made 50% larger (below) leaves it at 7.32 us at ss_hot in the low range (design run), because the settling of SETPOINT, not the charge, sets that time.
 
 Crossed corners
-   Each block's shortest bench was run once, outside the sign-off, at five corners that cross the locked ones: ss at -40 C and at 85 C with 5.25 V, ff at 85 C with 4.5 V, and passives against transistors (ss at 85 C and 4.5 V with resistors and capacitors low, ff at -40 C and 5.25 V with them high). level_shifter, nonoverlap and power_stage work at all five: every dead time is positive, 1.51 to 3.52 ns at code 4, and the high-side on-resistance of the extracted core is 1.14 to 1.77 ohm. Code 7 gives up to 4.8 ns at the cold and high-supply crossings, which only matters if the trim picks it. The start-up from an empty rail first failed at both cold crossings with 5.25 V, because a 0.8 pF capacitor on VPB had slowed the bandgap loop (reference moved by the bias kicks, above); without it the rail reaches 90% in 2.4 us at ff_cold. The rail in the function bench at 50% duty misses its window at four crossings: up to 4.55 V at ss, -40 C, 5.25 V, 4.44 V at ff, -40 C, 5.25 V with passives high, down to 3.82 V at ff, 85 C, 4.5 V, and 3.91 V at ss, 85 C, 4.5 V with passives low. The trip point of the loop moves by about -1.8 mV/K and +0.2 V/V of VDDH, more than the reference and the divider explain, so the rest comes from the sampling and is not found yet. In the low range at ss, -40 C, 5.25 V the operating point failed and the run started from a transient one with the rail at 1.9 V, and two cycles were missed. The function bench at 50% duty was run again at the five crossings with RVS and CB2 (rail loop notes below, design runs): no cycle is missed and the low range at ss, -40 C, 5.25 V keeps its operating point, but the rail still reaches 4.51 V (fast range) and 4.45 V (low range) at ss, -40 C, 5.25 V and 4.42 V at ff, -40 C, 5.25 V with passives high, and falls to 3.90 V at ff, 85 C, 4.5 V and 3.93 V at ss, 85 C, 4.5 V with passives low, both in the fast range; ss at 85 C with 5.25 V stays within 4.20 to 4.35 V. These stand in signoff/pending (crossed_corners).
+   Each block's shortest bench was run once, outside the sign-off, at five corners that cross the locked ones: ss at -40 C and at 85 C with 5.25 V, ff at 85 C with 4.5 V, and passives against transistors (ss at 85 C and 4.5 V with resistors and capacitors low, ff at -40 C and 5.25 V with them high). level_shifter, nonoverlap and power_stage work at all five: every dead time is positive, 1.51 to 3.52 ns at code 4, and the high-side on-resistance of the extracted core is 1.14 to 1.77 ohm. Code 7 gives up to 4.8 ns at the cold and high-supply crossings, which only matters if the trim picks it. The start-up from an empty rail first failed at both cold crossings with 5.25 V, because a 0.8 pF capacitor on VPB had slowed the bandgap loop (reference moved by the bias kicks, above); without it the rail reaches 90% in 2.4 us at ff_cold. The rail in the function bench at 50% duty misses its window at four crossings: up to 4.55 V at ss, -40 C, 5.25 V, 4.44 V at ff, -40 C, 5.25 V with passives high, down to 3.82 V at ff, 85 C, 4.5 V, and 3.91 V at ss, 85 C, 4.5 V with passives low. The trip point of the loop moves by about -1.8 mV/K and +0.2 V/V of VDDH, more than the reference and the divider explain, so the rest comes from the sampling and is not found yet. In the low range at ss, -40 C, 5.25 V the operating point failed and the run started from a transient one with the rail at 1.9 V, and two cycles were missed. The function bench at 50% duty was run again at the five crossings with RVS and CB2 (rail loop notes below, design runs, extracted core): no cycle is missed and the low range at ss, -40 C, 5.25 V keeps its operating point, but the rail still reaches 4.51 V (fast range) and 4.45 V (low range) at ss, -40 C, 5.25 V and 4.42 V at ff, -40 C, 5.25 V with passives high, and falls to 3.90 V at ff, 85 C, 4.5 V and 3.93 V at ss, 85 C, 4.5 V with passives low, both in the fast range; ss at 85 C with 5.25 V stays within 4.20 to 4.35 V. These stand in signoff/pending (crossed_corners).
 
 Operating point of the low-range runs at ss_cold
    At ss_cold the operating point of the low-range decks (low, function) failed in the sign-off of commit bde3682 (gmin and source stepping), and the runs started from a transient operating point, so the efficiency (74.2%) and the function runs (two missed cycles, the rail down to 3.2 V) were taken while the circuit recovered from that start. The trim decks at ss_cold, ss_hot and ff_cold failed the same way. The cause was a preset of PG, SETPOINT and the clamp stack in bench/tank.spice, added against a failed operating point that was seen in ngspice's default mode. The singular node that ngspice named is the emitter of the eightfold PNP of the bandgap, which has a second, zero-current operating point. That preset is gone, and bench/rig.spice now presets the bandgap's nodes (VA, VB, the two emitters, VREF and the error amplifier's output) at their running values whenever the supplies are up and EN is high. The operating points of the three trim decks converge, the low bench at ss_cold gives 92.2% and the function bench at ss_cold in the low range at 75% duty gives no bad cycle and a rail of 4.16 to 4.28 V (design runs in the sign-off's compatibility mode).
@@ -178,13 +178,13 @@ Reference low at the slow corner
 Charge taken from CBOOT while the high side is on
    The droop row measures the highest rail in the low phase less the rail at the end of the next high phase. With the BST well cut to the last stages (the pull-down resistors moved to a deep n-well of their own at PVDD), the extracted BST net has 0.09 pF to VSS instead of 1.19 pF, and the droop fell from 0.101 to 0.090 V at tt and from 0.119 to 0.106 V at ff_cold (fast bench, design runs). Zero-volt sources in series with each block's BST port and with CBOOT (fast bench, ff_cold, last period) show where the rest goes: of 21.5 pC that CBOOT gives at the rise of SW, 16.3 pC go into power_stage (the gate charge of the four segments and the last stages), 4.3 pC into the floating logic of hs_driver, 0.6 pC into the rail divider and 0.2 pC into the well junctions. Over the rest of the high phase a further 3.5 pC leave, about 24 uA inside hs_driver and 7 uA in power_stage, which is more than the 5 uA of floating quiescent current that the design review allowed.
 
-   The currents of every floating device at BST in a later run (fast bench, ff_cold, design of commit ab05a84) do not bear that estimate out: together they draw about 3.5 uA over the high phase, and the rail falls by 3.4 mV, about 1 pC, over the 110 ns after the rise. The row is made of two terms. The step at the rise of SW is 84 mV, about 24 pC, most of it the gate charge of the segments, which their on-resistance sets. The other 15 mV fall in the low phase, after the recharge has peaked: the rail divider draws about 0.84 mA for the rest of its 5 ns sense window, which the taps need to settle. CBOOT therefore gained 80 cap_mim_m3_2 cells (CB2) stacked over its 160 cap_mim_m3_1 cells, with SW on the outer plates (metal 3 and metal 5) and BST on the shared metal 4, which adds 145 pF in no added area. The droop is then 0.060 V at tt and 0.071 V at ff_cold (fast bench, design runs with the VREF sample below).
+   The currents of every floating device at BST in a later run (fast bench, extracted core, ff_cold, design of commit ab05a84) do not bear that estimate out: together they draw about 3.5 uA over the high phase, and the rail falls by 3.4 mV, about 1 pC, over the 110 ns after the rise. The row is made of two terms. The step at the rise of SW is 84 mV, about 24 pC, most of it the gate charge of the segments, which their on-resistance sets. The other 15 mV fall in the low phase, after the recharge has peaked: the rail divider draws about 0.84 mA for the rest of its 5 ns sense window, which the taps need to settle. CBOOT therefore gained 80 cap_mim_m3_2 cells (CB2) stacked over its 160 cap_mim_m3_1 cells, with SW on the outer plates (metal 3 and metal 5) and BST on the shared metal 4, which adds 145 pF in no added area. The droop is then 0.060 V at tt and 0.071 V at ff_cold (fast bench, extracted core, design runs with the VREF sample below).
 
 Rail held high by the switch charge of the samples
-   The loop compares the held tap less the held SW with the held VREF less the held follower of VSS, all on equal 0.2 pF holds behind equal 2 um switches, so that the charge each switch leaves on its hold as the window closes is common to all four inputs. In the fast bench at ff_cold, in three of the last four periods, the tap and follower holds stepped by -0.047 to -0.057 V at the close and the VREF hold by only -0.031 to -0.033 V, because the 2 pF capacitor on VREF took the switch charge on the source side. The comparator read the rail about 0.1 V low, so the loop held the rail at the end of the window near 4.36 V at ff_cold and 4.35 V at tt instead of 4.25 V, and the rail peaked at 4.40 V at ff_cold. A 3.7 kohm resistor (RVS, res_high_po 0.35 by 3 um) between VREF and its switch gives that hold a source resistance like the taps' and the followers', and its step at the close is then -0.033 to -0.052 V, with the others at -0.036 to -0.054 V. The fast bench then peaks at 4.35 V at ff_cold and 4.31 V at tt; a 0.7 kohm resistor (1 by 1 um) left the VREF hold about 0.01 V short of the others (design runs).
+   The loop compares the held tap less the held SW with the held VREF less the held follower of VSS, all on equal 0.2 pF holds behind equal 2 um switches, so that the charge each switch leaves on its hold as the window closes is common to all four inputs. In the fast bench at ff_cold, in three of the last four periods, the tap and follower holds stepped by -0.047 to -0.057 V at the close and the VREF hold by only -0.031 to -0.033 V, because the 2 pF capacitor on VREF took the switch charge on the source side. The comparator read the rail about 0.1 V low, so the loop held the rail at the end of the window near 4.36 V at ff_cold and 4.35 V at tt instead of 4.25 V, and the rail peaked at 4.40 V at ff_cold. A 3.7 kohm resistor (RVS, res_high_po 0.35 by 3 um) between VREF and its switch gives that hold a source resistance like the taps' and the followers', and its step at the close is then -0.033 to -0.052 V, with the others at -0.036 to -0.054 V. The fast bench then peaks at 4.35 V at ff_cold and 4.31 V at tt; a 0.7 kohm resistor (1 by 1 um) left the VREF hold about 0.01 V short of the others (design runs, extracted core).
 
 Rail walk at ff_cold from the preset
-   The sign-off of commit ab05a84 read 4.443 V in the function bench at ff_cold in the fast range at 25% duty. The same run lengthened to 5 us shows the period peaks rising from 4.26 V to 4.443 V at 1.75 us and settling at 4.29 to 4.30 V after 4 us: the loop walked up from the fixed hold preset, which sits below its settled value there, and overshot. With RVS and CB2 (above) the 2 us run peaks at 4.37 V (design runs).
+   The sign-off of commit ab05a84 read 4.443 V in the function bench at ff_cold in the fast range at 25% duty. The same run lengthened to 5 us shows the period peaks rising from 4.26 V to 4.443 V at 1.75 us and settling at 4.29 to 4.30 V after 4 us: the loop walked up from the fixed hold preset, which sits below its settled value there, and overshot. With RVS and CB2 (above) the 2 us run peaks at 4.37 V (design runs, extracted core).
 
 Steps of 2 ns in the startup bench
-   Commit ab05a84 let the startup and poweron benches take steps of up to 2 ns between edges. The rail's t90 and the power-on settle did not move, but the stress that the soa script prints for the startup runs did: at ss_hot in the low range the series nodes of a NAND in uvlo (qb_0 and qb_1, under MNAQB1 and MNAQB2) jumped to 15 and 18 V within one step when BGOOD rose, and the printed |Vgd| reached 17.7 to 18.8 V, against 5.5 and 5.3 V with steps of 0.5 ns (design runs). A series node of a NAND cannot rise above its supply, so the jump is an artefact of the step, and the startup bench is back to steps of 0.5 ns. The poweron bench prints no stress and keeps the 2 ns steps. The same steps in the function bench saved 16% of its time but moved the rail by 2 mV, and in the loop bench they moved the rail's highest value by 13 mV, both more than the margins of rail_max and loop_rail_max at the time, so those benches keep steps of 0.5 ns (design runs).
+   Commit ab05a84 let the startup and poweron benches take steps of up to 2 ns between edges. The rail's t90 and the power-on settle did not move, but the stress that the soa script prints for the startup runs did: at ss_hot in the low range the series nodes of a NAND in uvlo (qb_0 and qb_1, under MNAQB1 and MNAQB2) jumped to 15 and 18 V within one step when BGOOD rose, and the printed |Vgd| reached 17.7 to 18.8 V, against 5.5 and 5.3 V with steps of 0.5 ns (design runs, extracted core). A series node of a NAND cannot rise above its supply, so the jump is an artefact of the step, and the startup bench is back to steps of 0.5 ns. The poweron bench prints no stress and keeps the 2 ns steps. The same steps in the function bench saved 16% of its time but moved the rail by 2 mV, and in the loop bench they moved the rail's highest value by 13 mV, both more than the margins of rail_max and loop_rail_max at the time, so those benches keep steps of 0.5 ns (design runs).

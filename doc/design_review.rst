@@ -146,7 +146,7 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - The held taps ride on SW, so I*Ron of the low side at the sample would move the rail by about 3.5 times its value.
      - serious
      - Already in the circuit as built: SW is sampled in the same window, level shifted like VSS, and each comparator's second input pair subtracts it. The description given to the reviewer left this out.
-     - function bench at 25% and 75% duty, where the load current at the sample is largest: in the sign-off run of the README (commit b4773e0, extracted power stage) the rail spans 4.159 to 4.328 V at tt over both ranges. The SW sample had to be level shifted first (design notes, switch node sample below VSS).
+     - function bench at 25% and 75% duty, where the load current at the sample is largest: in the sign-off run of the README (commit b4773e0, extracted power stage) the rail spans 4.159 to 4.325 V at tt over both ranges at those two duties. The SW sample had to be level shifted first (design notes, switch node sample below VSS).
    * - RL-2
      - The clamp did not bound PG's peak, so at tt and ff the rail ended above 4.3 V at any SETPOINT.
      - serious

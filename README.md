@@ -120,7 +120,7 @@ The runs add up to about 540 CPU-minutes against the 240 of the budget. The spec
 
 ### Planted faults
 
-Each fault is a patch that the sign-off applies to a copy of the project before it reruns one check. tests/faults/clamp_to_vddh.patch returns the replica clamp of the PG pump to VDDH instead of SETPOINT, so PG is clamped near VDDH and the rail of the efficiency run must leave its window (fast_rail_max; 4.99 V at tt in a design run). tests/faults/segments_strapped.patch straps segments 1 to 3 of the drawn power_stage to the gate tracks of segment 0, which LVS must refuse (signoff/power_stage.toml).
+Each fault is a patch that the sign-off applies to a copy of the project before it reruns one check. tests/faults/clamp_to_vddh.patch returns the replica clamp of the PG pump to VDDH instead of SETPOINT, so PG is clamped near VDDH and the rail of the efficiency run must leave its window (fast_rail_max; 4.99 V at tt in a design run on the extracted core, commit b4773e0 with the patch). tests/faults/segments_strapped.patch straps segments 1 to 3 of the drawn power_stage to the gate tracks of segment 0, which LVS must refuse (signoff/power_stage.toml).
 
 ### Unit tests
 
