@@ -2,6 +2,7 @@
 .include $ROOT/netlist/ostler_gate.spice
 .include $ROOT/bench/rig.spice
 .include $ROOT/bench/tank.spice
+.include $ROOT/bench/steady.spice
 .param range_fast=1 duty=0.5 tdin=5n
 .param fc={1e6+3e6*range_fast} period={1/fc} rload={400-300*range_fast}
 .param tstop={3.2u-1.2u*range_fast}

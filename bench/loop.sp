@@ -2,6 +2,7 @@
 .include $ROOT/netlist/ostler_gate.spice
 .include $ROOT/bench/rig.spice
 .include $ROOT/bench/tank.spice
+.include $ROOT/bench/steady.spice
 .param range_fast=1 loop_case=1
 .param fc={1e6+3e6*range_fast} period={1/fc} rload={400-300*range_fast}
 .param t1={4*period} t2={10*period} tstop={loop_case == 4 ? 10u : 16*period}

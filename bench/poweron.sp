@@ -2,6 +2,7 @@
 .include $ROOT/netlist/ostler_gate.spice
 .include $ROOT/bench/rig.spice
 .include $ROOT/bench/tank.spice
+.include $ROOT/bench/steady.spice
 .param range_fast=1 fc=4e6 period={1/fc} rload=100 duty=0.5 tdin=5n
 .param supply_init=0 tramp=5u rail_init=0 tstop={tramp+6u}
 * the load rests until the driver starts

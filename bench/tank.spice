@@ -10,21 +10,15 @@ rtank tank_out 0 {rload}
 * steady-state preset at t = 0: the tank current flows through a source across the
 * inductor while the load is still disconnected, and hands over to the switch node
 ipreset tank_mid tank_in pwl(0 {tank_i0} 10p 0)
-.ic v(tank_mid)={tank_vc0} v(sw)={sw_init} v(xdut.bst)={sw_init+rail_init} v(xdut.xuv.vhold)={hold_init}
+.ic v(tank_mid)={tank_vc0} v(sw)={sw_init} v(xdut.bst)={sw_init+rail_init}
 * the high-side latches start reset (high side off, SW low) unless hs_init is 1,
 * so that the operating point agrees with the preset of SW
 .ic v(xdut.xhs.q0)={sw_init+rail_init*hs_init} v(xdut.xhs.q0b)={sw_init+rail_init*(1-hs_init)}
 + v(xdut.xhs.q1)={sw_init+rail_init*hs_init} v(xdut.xhs.q1b)={sw_init+rail_init*(1-hs_init)}
-* the rail samples start at their taps of the preset rail, as after a period at the set point
-.ic v(xdut.xuv.h20)={0.2857*rail_init} v(xdut.xuv.h25)={0.2831*rail_init}
-+ v(xdut.xuv.h30)={0.2805*rail_init} v(xdut.xuv.h37)={0.3238*rail_init}
-+ v(xdut.xuv.h35)={0.3429*rail_init} v(xdut.xuv.fsh)=1.4 v(xdut.xuv.frh)=1.4 v(xdut.xuv.vrh)=1.2
-* the rail undervoltage latch starts set, as in operation, unless ok_init is 0
-.ic v(xdut.xuv.q)={vdd*ok_init} v(xdut.xuv.qb)={vdd*(1-ok_init)}
 
 * fundamental of the switch node, centred on tcentre
 .param swing={2*vdd/pi*sin(pi*duty)}
 .param tcentre={tdin+delay_guess+duty*period/2}
 .param tank_i0={swing/rload*cos(2*pi*fc*tcentre)}
 .param tank_vc0={duty*vdd-20*swing*sin(2*pi*fc*tcentre)}
-.param rail_init=4.2 hold_init=1.65 ok_init=1 sw_init=0 hs_init=0 delay_guess=10n pi=3.141592653589793
+.param rail_init=4.2 sw_init=0 hs_init=0 delay_guess=10n pi=3.141592653589793

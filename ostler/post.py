@@ -150,11 +150,28 @@ def bench_rail(folder, vdd, vddl):
     print(f"rail_max_v = {highest:.4g}")
 
 
-def rail_rise_time(time, rail, start, fraction=0.9):
+SETTLED_SPAN = 0.06
+OK_RAIL_MIN = 3.5
+
+
+def settled_rail(time, rail, period, count=4):
+    """Mean rail over the last count whole periods, which must agree within SETTLED_SPAN."""
+    start = time[-1] - count * period
+    if start < time[0]:
+        raise PostError(f"the run is shorter than {count} periods")
+    means = np.array([measure.mean(time, rail, start + k * period, start + (k + 1) * period)
+                      for k in range(count)])
+    span = means.max() - means.min()
+    if span > SETTLED_SPAN:
+        raise PostError(f"the rail has not settled: its period means span {span * 1e3:.0f} mV "
+                        f"over the last {count} periods")
+    return float(means.mean())
+
+
+def rail_rise_time(time, rail, start, final, fraction=0.9):
     """Time from start until the rail last crosses fraction of its final value."""
-    final = rail[-1]
     if final < 1.0:
-        raise PostError(f"the rail ends at {final:.3g} V")
+        raise PostError(f"the rail settles at {final:.3g} V")
     below = np.nonzero(rail < fraction * final)[0]
     if not len(below):
         return 0.0
@@ -162,6 +179,12 @@ def rail_rise_time(time, rail, start, fraction=0.9):
     if last + 1 >= len(time):
         raise PostError("the rail is below 90% of its final value at the end")
     return max(time[last + 1] - start, 0.0)
+
+
+def ok_rises_below(time, ok, rail, vdd, floor=OK_RAIL_MIN):
+    """Rises of OK through half the supply that come while the rail is below floor."""
+    rises = measure.crossings(time, ok, 0.5 * vdd, +1)
+    return int(np.sum(np.interp(rises, time, rail) < floor))
 
 
 def bench_startup(folder, vdd, vddl):
@@ -174,9 +197,16 @@ def bench_startup(folder, vdd, vddl):
     overlap = both_on_time(time, data)
     print(f"peak_pvdd_current_ma = {-need(data, 'i(vpvdd)').min() * 1e3:.4g}")
     print(f"overlap_ns = {overlap * 1e9:.4g}")
+
     # a run that starts charged shows the forced-set latches, not the rise of the rail
-    if rail[0] < 1.0:
-        print(f"rail_t90_us = {rail_rise_time(time, rail, enable[0]) * 1e6:.4g}")
+    if rail[0] >= 1.0:
+        return
+    final = settled_rail(time, rail, setting()["period"])
+    after = time >= enable[0]
+    print(f"rail_final_v = {final:.4g}")
+    print(f"rail_t90_us = {rail_rise_time(time, rail, enable[0], final) * 1e6:.4g}")
+    print(f"rail_peak_v = {rail[after].max():.4g}")
+    print(f"ok_rises_low = {ok_rises_below(time, need(data, 'xdut.ok'), rail, vdd)}")
 
 
 def both_on_time(time, data):

@@ -32,6 +32,7 @@ def deck(header, netlists, root, name, range_name, code, temp):
     lines += [f".include {root}/netlist/ostler_gate.spice",
               f".include {root}/bench/rig.spice",
               f".include {root}/bench/tank.spice",
+              f".include {root}/bench/steady.spice",
               f".param range_fast={setting['fast']} fc={1 / setting['period']:.6g} "
               f"period={{1/fc}} rload={100 if setting['fast'] else 400}",
               f".param duty=0.5 tdin=5n code={code}",

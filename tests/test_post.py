@@ -16,13 +16,41 @@ def test_rail_rise_time_known():
     time = np.linspace(0, 10e-6, 10001)
     rail = 4.2 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6))
     # 90% of the final value is reached 2.303 time constants after the start
-    assert post.rail_rise_time(time, rail, 1e-6) == pytest.approx(2.303e-6, rel=0.01)
+    assert post.rail_rise_time(time, rail, 1e-6, 4.2) == pytest.approx(2.303e-6, rel=0.01)
+    # timed against a higher final value, the same rise is later
+    assert post.rail_rise_time(time, rail, 1e-6, 4.4) == pytest.approx(2.862e-6, rel=0.01)
 
 
 def test_rail_that_never_charges_fails():
     time = np.linspace(0, 10e-6, 101)
     with pytest.raises(post.PostError):
-        post.rail_rise_time(time, 0 * time + 0.2, 0.0)
+        post.rail_rise_time(time, 0 * time + 0.2, 0.0, 0.2)
+
+
+def test_settled_rail_is_the_mean_of_the_last_periods():
+    time = np.linspace(0, 8e-6, 80001)
+    # 4.2 V with a 100 mV sawtooth each 1 us period has a mean of 4.25 V
+    rail = 4.2 + 0.1 * np.mod(time, 1e-6) / 1e-6
+    assert post.settled_rail(time, rail, 1e-6) == pytest.approx(4.25, abs=1e-3)
+
+
+def test_rail_still_rising_or_falling_is_not_settled():
+    time = np.linspace(0, 8e-6, 80001)
+    for slope in (+0.03e6, -0.03e6):
+        # 30 mV a period spans 90 mV over four periods
+        with pytest.raises(post.PostError):
+            post.settled_rail(time, 4.2 + slope * time, 1e-6)
+    with pytest.raises(post.PostError):
+        post.settled_rail(time, 0 * time + 4.2, 3e-6)
+
+
+def test_ok_rises_counted_only_below_the_floor():
+    time = np.linspace(0, 4e-6, 4001)
+    rail = 4.2 * time / 4e-6
+    ok = np.where((time > 0.5e-6) & (time < 1e-6), 5.0, 0.0) + np.where(time > 3.9e-6, 5.0, 0.0)
+    # rises at 0.5 us (rail 0.53 V) and 3.9 us (rail 4.1 V)
+    assert post.ok_rises_below(time, ok, rail, 5.0) == 1
+    assert post.ok_rises_below(time, 0 * time, rail, 5.0) == 0
 
 
 def test_missing_supply_fails(monkeypatch, tmp_path):
@@ -79,24 +107,59 @@ def test_function_figures_from_known_waveforms(supplies, tmp_path, capsys):
     assert "rail_min_v = 4.25\n" in out and "rail_max_v = 4.25\n" in out
 
 
-def test_startup_prints_rise_only_from_an_empty_rail(supplies, tmp_path, capsys):
-    time = np.linspace(0, 4e-6, 40001)
+def startup_columns(time, rail, ok):
     zero = 0 * time
-    en = np.where(time > 0.2e-6, 1.8, 0.0)
-    rail = 4.2 * (1 - np.exp(-np.clip(time - 0.2e-6, 0, None) / 0.5e-6))
-    columns = {"time": time, "en": en, "sw": zero, "xdut.bst": rail, "i(vpvdd)": zero - 0.001,
-               "xdut.xps.hg0": zero, "xdut.lg0": zero + 5.0}
-    write_raw(tmp_path / "startup_run.raw", columns)
+    return {"time": time, "en": np.where(time > 0.2e-6, 1.8, 0.0), "sw": zero, "xdut.bst": rail,
+            "xdut.ok": ok, "i(vpvdd)": zero - 0.001, "xdut.xps.hg0": zero, "xdut.lg0": zero + 5.0}
+
+
+def test_startup_figures_from_an_empty_rail(supplies, tmp_path, capsys):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "0")
+    time = np.linspace(0, 12e-6, 120001)
+    # an overshoot to 4.5 V that decays to 4.2 V, and OK rising early at 0.3 us
+    charge = 1 - np.exp(-np.clip(time - 0.2e-6, 0, None) / 0.5e-6)
+    rail = 4.2 * charge + 0.3 * charge * np.exp(-np.clip(time - 2e-6, 0, None) / 0.5e-6)
+    ok = np.where(time > 0.3e-6, 5.0, 0.0)
+    write_raw(tmp_path / "startup_run.raw", startup_columns(time, rail, ok))
     assert post.main(["post", "startup", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    # 90% of the final value 2.303 time constants after EN
-    t90 = float(out.split("rail_t90_us = ")[1].split()[0])
-    assert t90 == pytest.approx(1.151, rel=0.01)
+    assert "rail_final_v = 4.2\n" in out
+    # the rail heads for 4.5 V until 2 us, so it passes 90% of 4.2 V after ln(4.5 / 0.72) = 1.833
+    # time constants, not the 2.303 of a rail that heads for its final value
+    assert float(out.split("rail_t90_us = ")[1].split()[0]) == pytest.approx(0.9163, rel=0.01)
+    # 4.5 V times 1 - exp(-3.6) at 2 us, where the bump starts to decay
+    assert float(out.split("rail_peak_v = ")[1].split()[0]) == pytest.approx(4.377, abs=0.002)
+    assert "ok_rises_low = 1\n" in out
     assert "overlap_ns = 0\n" in out
-    columns["xdut.bst"] = zero + 4.2
-    write_raw(tmp_path / "startup_run.raw", columns)
+
+
+def test_startup_charged_run_prints_no_rise(supplies, tmp_path, capsys):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    time = np.linspace(0, 4e-6, 40001)
+    write_raw(tmp_path / "startup_run.raw", startup_columns(time, 0 * time + 4.2, 0 * time + 5.0))
     assert post.main(["post", "startup", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "overlap_ns = 0\n" in out
+    assert "rail_t90_us" not in out and "rail_peak_v" not in out
+
+
+def test_startup_that_ends_unsettled_fails(supplies, tmp_path, capsys):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "0")
+    time = np.linspace(0, 12e-6, 120001)
+    # still climbing 50 mV a microsecond at the end
+    rail = np.minimum(4.0, 2e6 * time) + 0.05e6 * time
+    write_raw(tmp_path / "startup_run.raw", startup_columns(time, rail, 0 * time))
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
     assert "rail_t90_us" not in capsys.readouterr().out
+
+
+def test_startup_needs_the_ok_node(supplies, tmp_path):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    time = np.linspace(0, 4e-6, 40001)
+    columns = startup_columns(time, 4.2 * (1 - np.exp(-time / 0.3e-6)), 0 * time)
+    del columns["xdut.ok"]
+    write_raw(tmp_path / "startup_run.raw", columns)
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
 
 
 def loop_raw(path, peaks, period=250e-9, dip_at=None):
