@@ -139,6 +139,11 @@ Long-channel sink of the hold channel
 Set point preset on a charged rail
    The hold capacitor was preset to two nfet thresholds whenever BGOOD was low, which is also the case while EN is low. That preset is 0.3 V above the settled hold at tt and 0.55 V above it at ss_cold, so after EN rose the rail overshot to 4.54 V in the low range. The preset now also needs the held rail sample below 3.5 V, which is the case only for a rail that starts empty. From an empty rail the first recharges still overshoot at the cold corners (4.49 V at ss_cold and 4.67 V at ff_cold, 3.9 us into the fast-range startup bench) before the loop steps down.
 
+Start-up from the state that EN low leaves
+   The startup bench used to preset the hold capacitor at 1.65 V, the rail samples at their taps and the OK latch, and its runs ended at 4 us (fast range) and 8 us (low range), so it never saw the loop start from the state that EN low leaves. Without those presets the old circuit fails in two ways. At ff and 85 C the lower comparator, which has seen no sample yet, holds BELOW low, so the hold preset (gated by BELOW while BGOOD is low) never acts and the hold climbs one packet a period from 0 V, and the OK latch is set at the rise of BGOOD by comparator outputs that have seen no sample, with the rail near 0.4 V. At the locked corners the preset of two nfet thresholds lies 0.2 to 0.6 V above the settled hold (2.05 V against about 1.74 V at tt, 2.23 V against 1.63 V at ss_cold), and the loop steps up while SETPOINT is still rising from its operating point with EN low, so the rail overshoots above 4.4 V and the loop, which can lower the rail only by the droop, takes microseconds to bring it back. The bench now leaves those nodes where the operating point with EN low puts them, runs until the rail has settled and times the rail at 90% against the settled rail, and the rows startup_peak, startup_ok_early and the rows at ff and 85 C judge the start.
+
+   A mend was tried in design runs, on a uvlo netlist edited by hand (the schematic does not have it yet): the hold preset acts whenever BGOOD is low, to a PNP base-emitter voltage plus a PTAT drop (about 1.55 V at -40 C and 1.73 V at 85 C, below the settled hold); the tap and follower holds are cleared and the reference hold follows VREF while BGOOD is low, so OK can only be set by a real sample; large up packets wait for OK; and two pfets lift SETPOINT while BGOOD is low. With it the rail peaks at 4.20 to 4.38 V after enable at the four corners and at ff, 85 C, OK never rises below 3.5 V, the fast range reaches 90% of its settled value in 2.2 to 2.7 us, the loop bench EN case at tt stays within 4.116 to 4.248 V and the poweron bench at tt settles in 5.5 us. The low range has not settled 12 us after enable at any corner, because the hold walks up from the lower preset by about 40 mV a period (design runs of the startup, loop and poweron benches, extracted core).
+
 Whole circuit
 -------------
 
