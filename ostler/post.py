@@ -107,14 +107,19 @@ def bench_function(folder, vdd, vddl):
     print(f"rail_max_v = {high:.4g}")
 
 
-def rail_peaks(time, rail, period, count):
-    """Highest rail in each of the last count whole periods."""
+def last_periods(time, period, count):
+    """Start and stop of each of the last count whole periods of the run."""
     start = time[-1] - count * period
     if start < time[0]:
         raise PostError(f"the run is shorter than {count} periods")
+    return [(start + k * period, start + (k + 1) * period) for k in range(count)]
+
+
+def rail_peaks(time, rail, period, count):
+    """Highest rail in each of the last count whole periods."""
     peaks = []
-    for index in range(count):
-        inside = (time >= start + index * period) & (time < start + (index + 1) * period)
+    for begin, end in last_periods(time, period, count):
+        inside = (time >= begin) & (time < end)
         if not inside.any():
             raise PostError("a period holds no sample")
         peaks.append(rail[inside].max())
@@ -156,11 +161,8 @@ OK_RAIL_MIN = 3.5
 
 def settled_rail(time, rail, period, count=4):
     """Mean rail over the last count whole periods, which must agree within SETTLED_SPAN."""
-    start = time[-1] - count * period
-    if start < time[0]:
-        raise PostError(f"the run is shorter than {count} periods")
-    means = np.array([measure.mean(time, rail, start + k * period, start + (k + 1) * period)
-                      for k in range(count)])
+    means = np.array([measure.mean(time, rail, begin, end)
+                      for begin, end in last_periods(time, period, count)])
     span = means.max() - means.min()
     if span > SETTLED_SPAN:
         raise PostError(f"the rail has not settled: its period means span {span * 1e3:.0f} mV "
