@@ -155,19 +155,13 @@ def bench_rail(folder, vdd, vddl):
     print(f"rail_max_v = {highest:.4g}")
 
 
-SETTLED_SPAN = 0.06
 OK_RAIL_MIN = 3.5
 
 
-def settled_rail(time, rail, period, count=4):
-    """Mean rail over the last count whole periods, which must agree within SETTLED_SPAN."""
-    means = np.array([measure.mean(time, rail, begin, end)
-                      for begin, end in last_periods(time, period, count)])
-    span = means.max() - means.min()
-    if span > SETTLED_SPAN:
-        raise PostError(f"the rail has not settled: its period means span {span * 1e3:.0f} mV "
-                        f"over the last {count} periods")
-    return float(means.mean())
+def period_means(time, rail, period, count=4):
+    """Mean rail over each of the last count whole periods."""
+    return np.array([measure.mean(time, rail, begin, end)
+                     for begin, end in last_periods(time, period, count)])
 
 
 def rail_rise_time(time, rail, start, final, fraction=0.9):
@@ -203,9 +197,13 @@ def bench_startup(folder, vdd, vddl):
     # a run that starts charged shows the forced-set latches, not the rise of the rail
     if rail[0] >= 1.0:
         return
-    final = settled_rail(time, rail, setting()["period"])
+    # the settled rail is the mean of the last four periods; their spread says whether it has
+    # settled, and a row on it fails a run that ends unsettled
+    means = period_means(time, rail, setting()["period"])
+    final = float(means.mean())
     after = time >= enable[0]
     print(f"rail_final_v = {final:.4g}")
+    print(f"rail_settle_mv = {(means.max() - means.min()) * 1e3:.4g}")
     print(f"rail_t90_us = {rail_rise_time(time, rail, enable[0], final) * 1e6:.4g}")
     print(f"rail_peak_v = {rail[after].max():.4g}")
     print(f"ok_rises_low = {ok_rises_below(time, need(data, 'xdut.ok'), rail, vdd)}")

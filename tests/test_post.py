@@ -27,21 +27,16 @@ def test_rail_that_never_charges_fails():
         post.rail_rise_time(time, 0 * time + 0.2, 0.0, 0.2)
 
 
-def test_settled_rail_is_the_mean_of_the_last_periods():
+def test_period_means_of_the_last_periods():
     time = np.linspace(0, 8e-6, 80001)
-    # 4.2 V with a 100 mV sawtooth each 1 us period has a mean of 4.25 V
+    # 4.2 V with a 100 mV sawtooth each 1 us period has a mean of 4.25 V in every period
     rail = 4.2 + 0.1 * np.mod(time, 1e-6) / 1e-6
-    assert post.settled_rail(time, rail, 1e-6) == pytest.approx(4.25, abs=1e-3)
-
-
-def test_rail_still_rising_or_falling_is_not_settled():
-    time = np.linspace(0, 8e-6, 80001)
-    for slope in (+0.03e6, -0.03e6):
-        # 30 mV a period spans 90 mV over four periods
-        with pytest.raises(post.PostError):
-            post.settled_rail(time, 4.2 + slope * time, 1e-6)
+    assert post.period_means(time, rail, 1e-6) == pytest.approx([4.25] * 4, abs=1e-3)
+    # a rail rising 30 mV a period: the last four periods are centred on 4.5, 5.5, 6.5, 7.5 us
+    means = post.period_means(time, 4.2 + 0.03e6 * time, 1e-6)
+    assert means == pytest.approx([4.335, 4.365, 4.395, 4.425], abs=1e-3)
     with pytest.raises(post.PostError):
-        post.settled_rail(time, 0 * time + 4.2, 3e-6)
+        post.period_means(time, 0 * time + 4.2, 3e-6)
 
 
 def test_ok_rises_counted_only_below_the_floor():
@@ -143,14 +138,30 @@ def test_startup_charged_run_prints_no_rise(supplies, tmp_path, capsys):
     assert "rail_t90_us" not in out and "rail_peak_v" not in out
 
 
-def test_startup_that_ends_unsettled_fails(supplies, tmp_path, capsys):
+def test_startup_that_ends_unsettled_prints_its_spread(supplies, tmp_path, capsys):
     supplies.setenv("SIGNOFF_RANGE_FAST", "0")
     time = np.linspace(0, 12e-6, 120001)
-    # still climbing 50 mV a microsecond at the end
+    # still climbing 50 mV a microsecond at the end: the last four period means span 150 mV
     rail = np.minimum(4.0, 2e6 * time) + 0.05e6 * time
     write_raw(tmp_path / "startup_run.raw", startup_columns(time, rail, 0 * time))
-    assert post.main(["post", "startup", str(tmp_path)]) == 1
-    assert "rail_t90_us" not in capsys.readouterr().out
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("rail_settle_mv = ")[1].split()[0]) == pytest.approx(150, abs=1)
+    # against the mean of the last four periods, 4.5 V, the rail passes 90% (4.05 V) at
+    # 4.05 / 2.05 V/us = 1.976 us, 1.776 us after EN rises at 0.2 us
+    assert float(out.split("rail_t90_us = ")[1].split()[0]) == pytest.approx(1.776, abs=0.01)
+
+
+def test_startup_settled_rail_spreads_little(supplies, tmp_path, capsys):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    time = np.linspace(0, 6e-6, 60001)
+    # a 4.2 V rail with a 100 mV sawtooth each 250 ns period: every period has the same mean
+    rail = np.minimum(4.2, 4e6 * time) + 0.1 * np.mod(time, 250e-9) / 250e-9
+    write_raw(tmp_path / "startup_run.raw", startup_columns(time, rail, 0 * time))
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("rail_settle_mv = ")[1].split()[0]) < 1
+    assert float(out.split("rail_final_v = ")[1].split()[0]) == pytest.approx(4.25, abs=2e-3)
 
 
 def test_startup_needs_the_ok_node(supplies, tmp_path):
