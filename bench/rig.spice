@@ -32,9 +32,9 @@ rtrim2 trim2_src trim2 50
 
 xdut pwm en range trim0 trim1 trim2 sw pvdd vddh vddl 0 ostler_gate
 
-* the series nodes of the sample-window gate and of the preset switch float in the
-* operating point, where both their inputs are low, and it fails without them
-.ic v(xdut.xuv.sn_s)=0 v(xdut.xuv.pr_0)=0
+* the series node of the sample-window gate floats in the operating point, where both
+* its inputs are low, and the operating point fails without it
+.ic v(xdut.xuv.sn_s)=0
 
 * the bandgap starts near its own operating point when the supplies are up and EN is
 * high; left free, the operating point of the trim and low-range decks failed at the

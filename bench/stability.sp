@@ -9,7 +9,8 @@ vlon lon 0 0
 vsw sw 0 0
 vbst bst 0 4.2
 
-xuvlo en lon bst sw vref ibias bgood setpoint ok vddh 0 uvlo
+* RANGE high (fast range); it only sets the preset of the hold, which is off here
+xuvlo en lon bst sw vref ibias bgood setpoint ok vddh 0 vddh uvlo
 
 * ibias into the diode-connected pfet of nonoverlap
 xload ibias ibias vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0

@@ -137,12 +137,16 @@ Long-channel sink of the hold channel
    In the sign-off's soa runs at 75% duty, where EN falls mid-cycle and OKB rises, the node between the cascode MKH and the 20 um long sink MCH of the hold channel jumped to about 26 V for a nanosecond, and the soa rows read |Vgs| up to 21.7 V, |Vgd| up to 23.4 V and |Vds| up to 26.9 V on those two devices. The quasi-static charge model hands a share of the channel charge to each diffusion at once, so a 5 V gate step on 10 um2 of channel puts a few hundred femtocoulombs on a node of a few femtofarads, which no junction clamps in that direction. MCH is now a 0.5 um switch, because the 20 um pfet loads already set the 1.6 uA hold current and their gates follow SW with their sources at BST. The soa run at ss_hot, 75% duty, fast range, 5.25 V then gives |Vgd| 6.6 V and |Vds| 6.8 V at most, and the EN case of the loop bench gives 4.10 to 4.25 V in the fast range at tt (design runs). A 100 fF capacitor on the inner node also removed the jump and was not kept.
 
 Set point preset on a charged rail
-   The hold capacitor was preset to two nfet thresholds whenever BGOOD was low, which is also the case while EN is low. That preset is 0.3 V above the settled hold at tt and 0.55 V above it at ss_cold, so after EN rose the rail overshot to 4.54 V in the low range. The preset now also needs the held rail sample below 3.5 V, which is the case only for a rail that starts empty. From an empty rail the first recharges still overshoot at the cold corners (4.49 V at ss_cold and 4.67 V at ff_cold, 3.9 us into the fast-range startup bench) before the loop steps down.
+   The hold capacitor was preset to two nfet thresholds whenever BGOOD was low, which is also the case while EN is low. That preset is 0.3 V above the settled hold at tt and 0.55 V above it at ss_cold, so after EN rose the rail overshot to 4.54 V in the low range. The preset was then made to wait also for a held rail sample below 3.5 V, so that only a rail that starts empty was preset. From an empty rail the first recharges still overshot at the cold corners (4.49 V at ss_cold and 4.67 V at ff_cold, 3.9 us into the fast-range startup bench) before the loop stepped down. That gate and the preset of two thresholds are gone (next entry).
 
 Start-up from the state that EN low leaves
    The startup bench used to preset the hold capacitor at 1.65 V, the rail samples at their taps and the OK latch, and its runs ended at 4 us (fast range) and 8 us (low range), so it never saw the loop start from the state that EN low leaves. Without those presets the old circuit fails in two ways. At ff and 85 C the lower comparator, which has seen no sample yet, holds BELOW low, so the hold preset (gated by BELOW while BGOOD is low) never acts and the hold climbs one packet a period from 0 V, and the OK latch is set at the rise of BGOOD by comparator outputs that have seen no sample, with the rail near 0.4 V. At the locked corners the preset of two nfet thresholds lies 0.2 to 0.6 V above the settled hold (2.05 V against about 1.74 V at tt, 2.23 V against 1.63 V at ss_cold), and the loop steps up while SETPOINT is still rising from its operating point with EN low, so the rail overshoots above 4.4 V and the loop, which can lower the rail only by the droop, takes microseconds to bring it back. The bench now leaves those nodes where the operating point with EN low puts them, runs until the rail has settled and times the rail at 90% against the settled rail, and the rows startup_peak, startup_ok_early and the rows at ff and 85 C judge the start.
 
-   A mend was tried in design runs, on a uvlo netlist edited by hand (the schematic does not have it yet): the hold preset acts whenever BGOOD is low, to a PNP base-emitter voltage plus a PTAT drop (about 1.55 V at -40 C and 1.73 V at 85 C, below the settled hold); the tap and follower holds are cleared and the reference hold follows VREF while BGOOD is low, so OK can only be set by a real sample; large up packets wait for OK; and two pfets lift SETPOINT while BGOOD is low. With it the rail peaks at 4.20 to 4.38 V after enable at the four corners and at ff, 85 C, OK never rises below 3.5 V, the fast range reaches 90% of its settled value in 2.2 to 2.7 us, the loop bench EN case at tt stays within 4.116 to 4.248 V and the poweron bench at tt settles in 5.5 us. The low range has not settled 12 us after enable at any corner, because the hold walks up from the lower preset by about 40 mV a period (design runs of the startup, loop and poweron benches, extracted core).
+   The mend, in uvlo: while BGOOD is low the hold is preset, through MNPRS, to VPR, a PNP base-emitter voltage (QPR) plus the drop of the bandgap's PTAT current in RPR, about 1.55 V at -40 C, 1.65 V at 27 C and 1.73 V at 85 C, below the hold that the loop settles at; the five tap holds and the two follower holds are cleared and the reference hold follows VREF, so every comparator reads an empty rail and OK can only be set by a sample; and two small pfets lift SETPOINT from the rise of EN to the rise of BGOOD, so that the follower settles it from above. Three further attempts, each in design runs of the startup bench from the extracted core, shaped the loop's start:
+
+   #. Large up packets waited for OK. The fast range met every row (peaks 4.21 to 4.38 V), but in the low range the rail peaked at 4.400 V at tt and 4.415 V at ff_cold, and at ss_hot its period means still spread by 71 mV 16 us after enable, because the hold had to climb 0.15 to 0.25 V from the preset, partly in small packets before OK. Without that wait the peaks were 4.407 V (tt, low range) and 4.401 V (ff_cold, fast range).
+   #. VPR 0.07 V higher in the low range, whose hold settles higher (RPRL, shorted by MNPRR while RANGE is high; uvlo now has a RANGE input). The low range settled (8 and 20 mV at ss_hot and ss_cold) but peaked higher, 4.453 V at tt and 4.441 V at ff_cold: the large packets wound the hold up while the rail was still approaching.
+   #. A latch (LW, two NAND gates) that allows the large up packets only after the first sample above 4.20 V and is cleared while BGOOD is low, so the start takes small packets only. This is the circuit now. With it the rail peaks at 4.172 to 4.397 V after enable at the four corners in both ranges except tt in the low range, 4.410 V: there the rail keeps rising for three to four periods after the hold stops, because the bootstrap switch closes the last tens of millivolts slowly, so the loop turns late (startup_peak stays in signoff/pending). OK never rises below 3.5 V, the rail reaches 90% of its settled value in 1.95 to 4.33 us, and the last four period means of each run spread by 27 mV at most. At ff and 85 C the rail reaches 90% in 1.94 to 4.31 us and peaks at 4.09 to 4.38 V, and the fast range at 5.25 V still swings by 65 mV at the end of its 6 us run (startup_settled_ff_hot_high, signoff/pending). In the same circuit the loop bench's EN case at tt stays within 4.152 to 4.225 V (fast range) and 4.133 to 4.313 V (low range), and the function bench at tt and 50% duty within 4.165 to 4.287 V and 4.176 to 4.236 V; the poweron bench settled in 5.5 to 6.0 us at the four corners with the first attempt (design runs of the circuit as committed, extracted core).
 
 Whole circuit
 -------------
@@ -163,10 +167,10 @@ Bandgap start-up nodes below ground
    In the startup bench the inner nodes of the five 20 um pfets that pull the bandgap's start-up node SU up fell to about -25 V for a nanosecond after EN rose, for the same reason as in the hold channel above: their gates were switched by ENB. With the gates tied to VSS and a short switch at the VDDH end, SU1 still fell to -30 V, because the switch stepped the source of the first long device by 3 V and a pfet diffusion has no junction that clamps below VSS. The switch (MPSUE, 0.5 um) now sits at the SU end. The chain is always on and rests at VDDH while EN is low, so its nodes only fall when MPSUE closes, and a pfet diffusion pushed the other way is clamped by its n-well. The startup bench at tt in the fast range then gives |Vgd| 6.0 V and |Vds| 7.6 V at most, and the rail reaches 90% in 3.44 us (design run).
 
 Start-up time after the preset change
-   With the PG, SETPOINT and clamp-stack preset gone (operating point note below), the empty-rail startup bench starts SETPOINT from its own operating point with EN low instead of from 2.65 V, and the rail takes longer to reach 90%: 3.44 us at tt in the fast range against 2.19 us in the sign-off of commit bde3682, 6.32 us at tt and 7.32 us at ss_hot in the low range (design runs, limit 10 us). The old preset was not a state the circuit reaches, so the longer figures stand. CBOOT made 50% larger (below) leaves it at 7.32 us at ss_hot in the low range (design run), because the settling of SETPOINT, not the charge, sets that time.
+   With the PG, SETPOINT and clamp-stack preset gone (operating point note below), the empty-rail startup bench starts SETPOINT from its own operating point with EN low instead of from 2.65 V, and the rail takes longer to reach 90%: 3.44 us at tt in the fast range against 2.19 us in the sign-off of commit bde3682, 6.32 us at tt and 7.32 us at ss_hot in the low range (design runs, limit 10 us). The old preset was not a state the circuit reaches, so the longer figures stood until the start-up mend (start-up from the state that EN low leaves, above). CBOOT made 50% larger (below) leaves it at 7.32 us at ss_hot in the low range (design run), because the settling of SETPOINT, not the charge, sets that time.
 
 Crossed corners
-   Each block's shortest bench was run once, outside the sign-off, at five corners that cross the locked ones: ss at -40 C and at 85 C with 5.25 V, ff at 85 C with 4.5 V, and passives against transistors (ss at 85 C and 4.5 V with resistors and capacitors low, ff at -40 C and 5.25 V with them high). level_shifter, nonoverlap and power_stage work at all five: every dead time is positive, 1.51 to 3.52 ns at code 4, and the high-side on-resistance of the extracted core is 1.14 to 1.77 ohm. Code 7 gives up to 4.8 ns at the cold and high-supply crossings, which only matters if the trim picks it. The start-up from an empty rail first failed at both cold crossings with 5.25 V, because a 0.8 pF capacitor on VPB had slowed the bandgap loop (reference moved by the bias kicks, above); without it the rail reaches 90% in 2.4 us at ff_cold. The rail in the function bench at 50% duty misses its window at four crossings: up to 4.55 V at ss, -40 C, 5.25 V, 4.44 V at ff, -40 C, 5.25 V with passives high, down to 3.82 V at ff, 85 C, 4.5 V, and 3.91 V at ss, 85 C, 4.5 V with passives low. The trip point of the loop moves by about -1.8 mV/K and +0.2 V/V of VDDH, more than the reference and the divider explain, so the rest comes from the sampling and is not found yet. In the low range at ss, -40 C, 5.25 V the operating point failed and the run started from a transient one with the rail at 1.9 V, and two cycles were missed. The function bench at 50% duty was run again at the five crossings with RVS and CB2 (rail loop notes below, design runs, extracted core): no cycle is missed and the low range at ss, -40 C, 5.25 V keeps its operating point, but the rail still reaches 4.51 V (fast range) and 4.45 V (low range) at ss, -40 C, 5.25 V and 4.42 V at ff, -40 C, 5.25 V with passives high, and falls to 3.90 V at ff, 85 C, 4.5 V and 3.93 V at ss, 85 C, 4.5 V with passives low, both in the fast range; ss at 85 C with 5.25 V stays within 4.20 to 4.35 V. These stand in signoff/pending (crossed_corners).
+   Each block's shortest bench was run once, outside the sign-off, at five corners that cross the locked ones: ss at -40 C and at 85 C with 5.25 V, ff at 85 C with 4.5 V, and passives against transistors (ss at 85 C and 4.5 V with resistors and capacitors low, ff at -40 C and 5.25 V with them high). level_shifter, nonoverlap and power_stage work at all five: every dead time is positive, 1.51 to 3.52 ns at code 4, and the high-side on-resistance of the extracted core is 1.14 to 1.77 ohm. Code 7 gives up to 4.8 ns at the cold and high-supply crossings, which only matters if the trim picks it. The start-up from an empty rail first failed at both cold crossings with 5.25 V, because a 0.8 pF capacitor on VPB had slowed the bandgap loop (reference moved by the bias kicks, above); without it the rail reaches 90% in 2.4 us at ff_cold. The rail in the function bench at 50% duty misses its window at four crossings: up to 4.55 V at ss, -40 C, 5.25 V, 4.44 V at ff, -40 C, 5.25 V with passives high, down to 3.82 V at ff, 85 C, 4.5 V, and 3.91 V at ss, 85 C, 4.5 V with passives low. The trip point of the loop moves by about -1.8 mV/K and +0.2 V/V of VDDH, more than the reference and the divider explain, so the rest comes from the sampling and is not found yet. In the low range at ss, -40 C, 5.25 V the operating point failed and the run started from a transient one with the rail at 1.9 V, and two cycles were missed. The function bench at 50% duty was run again at the five crossings with RVS and CB2 (rail loop notes below, design runs, extracted core): no cycle is missed and the low range at ss, -40 C, 5.25 V keeps its operating point, but the rail still reaches 4.51 V (fast range) and 4.45 V (low range) at ss, -40 C, 5.25 V and 4.42 V at ff, -40 C, 5.25 V with passives high, and falls to 3.90 V at ff, 85 C, 4.5 V and 3.93 V at ss, 85 C, 4.5 V with passives low, both in the fast range; ss at 85 C with 5.25 V stays within 4.20 to 4.35 V. With the start-up mend the same runs give 4.516 and 4.450 V at ss, -40 C, 5.25 V, 4.428 V at ff, -40 C, 5.25 V with passives high, 3.903 V at ff, 85 C, 4.5 V and 3.927 V at ss, 85 C, 4.5 V with passives low (design runs, extracted core). These stand in signoff/pending (crossed_corners).
 
 Operating point of the low-range runs at ss_cold
    At ss_cold the operating point of the low-range decks (low, function) failed in the sign-off of commit bde3682 (gmin and source stepping), and the runs started from a transient operating point, so the efficiency (74.2%) and the function runs (two missed cycles, the rail down to 3.2 V) were taken while the circuit recovered from that start. The trim decks at ss_cold, ss_hot and ff_cold failed the same way. The cause was a preset of PG, SETPOINT and the clamp stack in bench/tank.spice, added against a failed operating point that was seen in ngspice's default mode. The singular node that ngspice named is the emitter of the eightfold PNP of the bandgap, which has a second, zero-current operating point. That preset is gone, and bench/rig.spice now presets the bandgap's nodes (VA, VB, the two emitters, VREF and the error amplifier's output) at their running values whenever the supplies are up and EN is high. The operating points of the three trim decks converge, the low bench at ss_cold gives 92.2% and the function bench at ss_cold in the low range at 75% duty gives no bad cycle and a rail of 4.16 to 4.28 V (design runs in the sign-off's compatibility mode).
@@ -192,4 +196,4 @@ Rail walk at ff_cold from the preset
    The sign-off of commit ab05a84 read 4.443 V in the function bench at ff_cold in the fast range at 25% duty. The same run lengthened to 5 us shows the period peaks rising from 4.26 V to 4.443 V at 1.75 us and settling at 4.29 to 4.30 V after 4 us: the loop walked up from the fixed hold preset, which sits below its settled value there, and overshot. With RVS and CB2 (above) the 2 us run peaks at 4.37 V (design runs, extracted core).
 
 Steps of 2 ns in the startup bench
-   Commit ab05a84 let the startup and poweron benches take steps of up to 2 ns between edges. The rail's t90 and the power-on settle did not move, but the stress that the soa script prints for the startup runs did: at ss_hot in the low range the series nodes of a NAND in uvlo (qb_0 and qb_1, under MNAQB1 and MNAQB2) jumped to 15 and 18 V within one step when BGOOD rose, and the printed |Vgd| reached 17.7 to 18.8 V, against 5.5 and 5.3 V with steps of 0.5 ns (design runs, extracted core). A series node of a NAND cannot rise above its supply, so the jump is an artefact of the step, and the startup bench is back to steps of 0.5 ns. The poweron bench prints no stress and keeps the 2 ns steps. The same steps in the function bench saved 16% of its time but moved the rail by 2 mV, and in the loop bench they moved the rail's highest value by 13 mV, both more than the margins of rail_max and loop_rail_max at the time, so those benches keep steps of 0.5 ns (design runs).
+   Commit ab05a84 let the startup and poweron benches take steps of up to 2 ns between edges. The rail's t90 and the power-on settle did not move, but the stress that the soa script prints for the startup runs did: at ss_hot in the low range the series nodes of a NAND in uvlo (qb_0 and qb_1, under MNAQB1 and MNAQB2) jumped to 15 and 18 V within one step when BGOOD rose, and the printed |Vgd| reached 17.7 to 18.8 V, against 5.5 and 5.3 V with steps of 0.5 ns (design runs, extracted core). A series node of a NAND cannot rise above its supply, so the jump is an artefact of the step, and the startup bench went back to steps of 0.5 ns. It no longer prints stress, and its empty-rail runs now take steps of up to 1 ns, which moved the rail's peak from 4.400 to 4.399 V and its spread from 37.0 to 37.9 mV, with t90 unchanged (tt, low range, first attempt of the start-up mend, design runs); its forced-set runs keep 0.5 ns for the overlap. The poweron bench prints no stress and keeps the 2 ns steps. The same steps in the function bench saved 16% of its time but moved the rail by 2 mV, and in the loop bench they moved the rail's highest value by 13 mV, both more than the margins of rail_max and loop_rail_max at the time, so those benches keep steps of 0.5 ns (design runs).

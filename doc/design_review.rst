@@ -158,7 +158,7 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - The preset is two stacked nfet thresholds, so it tracks the replicas, and it applies only while the held rail is below 3.5 V, so a rail that stays charged through EN low keeps its set point.
      - startup bench and the EN bench at 95% duty (not built yet).
    * - RL-4
-     - Enable from the state EN low leaves: at ff, 85 C no hold preset and OK set by unsampled comparators; elsewhere the preset overshoots the rail above 4.4 V.
+     - Enable from EN low's state: at ff, 85 C, no preset and OK set unsampled; elsewhere the rail overshoots 4.4 V.
      - serious
-     - Not yet in the schematic (design notes, start-up from the state that EN low leaves).
-     - startup bench: startup_peak, startup_ok_early and the ff, 85 C rows, listed in signoff/pending.
+     - PTAT preset, cleared holds, lifted SETPOINT, latched large packets (design notes).
+     - startup bench; startup_peak pending (4.41 V).

@@ -23,7 +23,7 @@ cdpw BST SW 0.049p
 xdnw VSS BST sky130_fd_pr__model__parasitic__diode_ps2dn area=572.4 perim=96.4
 
 * bias, rail sense and lockout
-xuv EN_H LON BST SW VREF IBIAS BGOOD SETPOINT OK VDDH VSS uvlo
+xuv EN_H LON BST SW VREF IBIAS BGOOD SETPOINT OK VDDH VSS RANGE_H uvlo
 
 * wire load estimates between blocks
 cw_hi HI VSS 30f

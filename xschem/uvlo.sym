@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -130 100 -130 {}
-L 4 100 -130 100 130 {}
-L 4 100 130 -100 130 {}
-L 4 -100 130 -100 -130 {}
+L 4 100 -130 100 170 {}
+L 4 100 170 -100 170 {}
+L 4 -100 170 -100 -130 {}
 B 5 -142.5 -102.5 -137.5 -97.5 {name=EN dir=in}
 B 5 -142.5 -62.5 -137.5 -57.5 {name=LON dir=in}
 B 5 -142.5 -22.5 -137.5 -17.5 {name=BST dir=in}
@@ -22,6 +22,7 @@ B 5 137.5 -62.5 142.5 -57.5 {name=SETPOINT dir=out}
 B 5 137.5 -22.5 142.5 -17.5 {name=OK dir=out}
 B 5 137.5 17.5 142.5 22.5 {name=VDDH dir=inout}
 B 5 137.5 57.5 142.5 62.5 {name=VSS dir=inout}
+B 5 -142.5 137.5 -137.5 142.5 {name=RANGE dir=in}
 L 7 -140 -100 -100 -100 {}
 T {EN} -95 -106 0 0 0.2 0.2 {}
 L 7 -140 -60 -100 -60 {}
@@ -44,5 +45,7 @@ L 7 100 20 140 20 {}
 T {VDDH} 95 14 0 1 0.2 0.2 {}
 L 7 100 60 140 60 {}
 T {VSS} 95 54 0 1 0.2 0.2 {}
+L 7 -140 140 -100 140 {}
+T {RANGE} -95 134 0 0 0.2 0.2 {}
 T {@name} -100 -150 0 0 0.2 0.2 {}
 T {uvlo} -20 -10 0 0 0.25 0.25 {}

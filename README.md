@@ -46,7 +46,7 @@ The project needs `signoff`, the sign-off tool of this workplace, besides ngspic
 | nonoverlap | cross-coupled NOR pair with a current-starved delay cell in each feedback path, starved from IBIAS by an always-on leg of eight units, the three trim bits (4, 2, 1 units) and one fast-range unit; a low-side delay matched to the floating path; low-side pre-drivers (LIN1 held off in the low range); LON once LG0 is near VDDH |
 | hs_driver | edge pulses on HI, gated by OK (and by RANGE for segments 1 to 3); three cascoded set and reset channels into 10 kohm floating loads, each node clamped to BST; reset-preferring NOR latches; a floating supply detector that keeps the pre-drivers off below about 2.1 V of rail; CBOOT of 160 cap_mim_m3_1 cells with 80 cap_mim_m3_2 cells stacked over them (435 pF); the PG pump, a 1.35 pF capacitor driven from LON through a 10 um pull-up so that PG rises in about 2 ns; the replica clamp, two diode-connected 80 um nfets from PG to SETPOINT behind a switch that PE turns on ahead of the pump edge; outside the pump pulse PG held at the lower of VDDH and BST |
 | power_stage | four segments of 325 um high-side and 275 um low-side nfet_g5v0d10v5 (L 0.5 um), gates strapped as segment 0 (HG0, LG0) and segments 1 to 3 (HG1, LG1); last inverters with gate pull-downs; the 800 um bootstrap switch from VDDH to BST; 31 pF of PVDD decoupling; drawn in Magic, 346 by 99 um |
-| uvlo | PNP bandgap with start-up (VREF 1.2 V, 2 pF), 10 uA IBIAS, BGOOD after a settling delay and above a VDDH lockout (4.3 V rising, 4.1 V falling); a 5 kohm divider across the CBOOT plates that conducts only in a 5 ns window from the rise of LON, with taps for 3.5, 3.7, 4.20, 4.25 and 4.30 V of rail; SW through a pfet follower, a matched follower of VSS, and VREF through 3.7 kohm so that its hold takes the same switch charge, all sampled with the taps onto 0.2 pF holds about 1 ns after the divider starts; five comparators that subtract the sampled SW; the OK latch (set at 3.7 V, cleared at 3.5 V); three decision latches; a 2.9 ns step pulse that moves a 1 pF hold capacitor by a small packet, or a larger one beyond 50 mV; a preset of two nfet thresholds while BGOOD is low; and a pfet follower from the hold capacitor to SETPOINT with 20 pF |
+| uvlo | PNP bandgap with start-up (VREF 1.2 V, 2 pF), 10 uA IBIAS, BGOOD after a settling delay and above a VDDH lockout (4.3 V rising, 4.1 V falling); a 5 kohm divider across the CBOOT plates that conducts only in a 5 ns window from the rise of LON, with taps for 3.5, 3.7, 4.20, 4.25 and 4.30 V of rail; SW through a pfet follower, a matched follower of VSS, and VREF through 3.7 kohm so that its hold takes the same switch charge, all sampled with the taps onto 0.2 pF holds about 1 ns after the divider starts; five comparators that subtract the sampled SW; the OK latch (set at 3.7 V, cleared at 3.5 V); three decision latches; a 2.9 ns step pulse that moves a 1 pF hold capacitor by a small packet, or a larger one beyond 50 mV once a latch has seen the first sample above 4.20 V; while BGOOD is low (EN low or the bandgap not yet settled), a preset of the hold to a PNP base-emitter voltage plus a PTAT drop (about 1.55 V at -40 C to 1.73 V at 85 C, 0.07 V more in the low range), the tap and SW holds cleared and the reference hold following VREF, so that OK and the loop's first decisions come from real samples, and SETPOINT lifted; and a pfet follower from the hold capacitor to SETPOINT with 20 pF |
 
 The five cells are xschem schematics in xschem/, each with its symbol, drawn with wires and the reason for each size beside its device; `make netlists` netlists them into build/netlist. The top level netlist/ostler_gate.spice instantiates the cells and carries the wire loads between them and the junctions of the deep n-well at BST. power_stage is drawn by one Magic script, layout/power_stage.tcl (`make layout`): four equal segments side by side, each high-side device above its low-side device, the high-side devices in a deep n-well of their own at PVDD inside a substrate ring, the high-side last stages alone in a deep n-well at BST, the high-side gate pull-downs in a deep n-well of their own at PVDD with their p-well at SW, the bootstrap switch on the edge of the high-side well and the PVDD decoupling stacked over the pull-down resistors (doc/power_stage_layout.png, written by doc/power_stage_layout.py). Every whole-circuit bench simulates its extracted netlist (capacitance only), and signoff/power_stage.toml judges its DRC, LVS, area and high-side on-resistance on its own.
 
@@ -90,12 +90,15 @@ The sign-off runs every bench at the four corners of the locked limits (tt at 5.
 | bad cycles | periods from one PWM rise to the next without exactly one SW pulse above 90% of VDDH, back below 10%, with its width at VDDH/2 within 10 ns of the input's |
 | dead time | from the last off-going gate-source voltage of the active segments falling through 0.5 V to the first on-going one rising through it, so segments 1 to 3 count in the fast range |
 | rail droop | highest rail in the low phase less the rail at the end of the next high phase |
-| stress | largest \|Vgs\|, \|Vgd\| and \|Vds\| of every MOSFET of the flattened netlist in each soa run, with the source taken at each time point as the lower diffusion of an nfet and the higher of a pfet, since the extraction names the diffusions of the symmetric devices in either order (both ranges at 25% and 75% duty, EN falling mid-cycle in the 75% runs), code 0; the same script prints the stress of the startup runs |
-| rail at 90% | from the rise of EN until the rail last crosses 90% of its value at the end of the run, from an empty CBOOT |
+| stress | largest \|Vgs\|, \|Vgd\| and \|Vds\| of every MOSFET of the flattened netlist in each soa run, with the source taken at each time point as the lower diffusion of an nfet and the higher of a pfet, since the extraction names the diffusions of the symmetric devices in either order (both ranges at 25% and 75% duty, EN falling mid-cycle in the 75% runs), code 0 |
+| rail at 90% | from the rise of EN until the rail last crosses 90% of its settled value, from an empty CBOOT with the hold, the rail samples and the OK latch where EN low leaves them; the settled value is the mean rail over the last four periods of a run of 6 us (fast range) or 16 us (low range) |
+| rail settle | spread of those four period means; a start that has not settled by the end of its run fails startup_settled |
+| rail peak after enable | highest rail from the rise of EN to the end of the same run |
+| early OK | rises of OK through VDDH/2 while the rail is below 3.5 V, in the same run |
 
 The trim bench is a command (`python3 -m ostler.trim signoff`): it sweeps the eight codes at 27 C in each range, picks the code whose mean dead time is nearest 2.5 ns, and reruns that code and codes 0 and 7 at the corner's temperature. The chosen codes are 3 (fast) and 1 (low) at the slow corners, 3 and 1 at tt, and 6 and 4 at ff_cold. `make trim RANGE=fast` runs the same sweep at tt and writes build/trim/fast.code.
 
-The rail loop is a sampled bang-bang loop, so it has no phase margin to show: its proof is the loop bench (bench/loop.sp), which runs a duty step from 5% to 95% and back, a RANGE change at 95% duty, EN falling and rising at 95% duty and a 100 kHz tone of 50 +- 45% duty, in both ranges, and prints the rail's extremes through each and the limit cycle (peak-to-peak of the rail's peaks over the last six periods). Its two rows run at tt, within the CPU budget, while rail_min and rail_max judge the steady rail at every corner. The SETPOINT driver is a pfet source follower with no feedback loop, so the stability bench covers the bandgap and IBIAS loops. Block testbenches remain for level_shifter and nonoverlap (`make block BENCH=level_shifter`) and for power_stage, whose high-side on-resistance is a row of signoff/power_stage.toml.
+The rail loop is a sampled bang-bang loop, so it has no phase margin to show. After enable it starts from the preset of the hold, a little below the hold it settles at, with SETPOINT lifted so that the follower settles it from above when BGOOD rises; until the first sample above 4.20 V it takes only the small up packets, so it does not wind up while an empty CBOOT charges, and the startup bench judges that start (rail at 90%, its settling, its highest value and early rises of OK). In steady state its proof is the loop bench (bench/loop.sp), which runs a duty step from 5% to 95% and back, a RANGE change at 95% duty, EN falling and rising at 95% duty and a 100 kHz tone of 50 +- 45% duty, in both ranges, and prints the rail's extremes through each and the limit cycle (peak-to-peak of the rail's peaks over the last six periods). Its two rows run at tt, within the CPU budget, while rail_min and rail_max judge the steady rail at every corner. The SETPOINT driver is a pfet source follower with no feedback loop, so the stability bench covers the bandgap and IBIAS loops. Block testbenches remain for level_shifter and nonoverlap (`make block BENCH=level_shifter`) and for power_stage, whose high-side on-resistance is a row of signoff/power_stage.toml.
 
 ### CPU per bench
 
