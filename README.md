@@ -52,31 +52,34 @@ The five cells are xschem schematics in xschem/, each with its symbol, drawn wit
 
 ## Results
 
-Figures from the sign-off run of signoff/ostler_gate.toml on commit b4773e0 (`make test` inside `.ci/run` on a fresh clone, eight cores, empty HOME). Every whole-circuit bench simulates power_stage from its extracted layout (capacitance only) and the other four cells from their schematics with estimated wire loads, so each figure below is marked extracted where the power stage is in the bench and schematic where it is not. Rows in bold are not met and stand in signoff/pending. The function and soa figures are the worst over both ranges and the duties of each row, and the startup figures the worst over both ranges.
+Figures from the sign-off run of signoff/ostler_gate.toml on commit 0c1c936 (`make test` inside `.ci/run` on a fresh clone, eight cores, empty HOME). Every whole-circuit bench simulates power_stage from its extracted layout (capacitance only) and the other four cells from their schematics with estimated wire loads, so each figure below is marked extracted where the power stage is in the bench and schematic where it is not. Rows in bold are not met and stand in signoff/pending. The function and soa figures are the worst over both ranges and the duties of each row, and the startup figures the worst over both ranges.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| efficiency, fast range (%) | at least 85 | extracted | 93.6 | 94.4 | 93.3 | 94.3 |
-| efficiency, low range (%) | at least 85 | extracted | 90.7 | 92.4 | 91.1 | 91.7 |
-| driver loss, fast range (mW) | at most 10 at tt | extracted | 2.08 | 1.42 | 1.65 | 2.06 |
+| efficiency, fast range (%) | at least 85 | extracted | 93.8 | 94.4 | 93.3 | 94.2 |
+| efficiency, low range (%) | at least 85 | extracted | 91.2 | 92.5 | 90.6 | 91.1 |
+| driver loss, fast range (mW) | at most 10 at tt | extracted | 2.02 | 1.42 | 1.66 | 2.12 |
 | bad cycles, both ranges, 5% to 95% duty | 0 | extracted | 0 | 0 | 0 | 0 |
 | falls of OK in the same runs | 0 | extracted | 0 | 0 | 0 | 0 |
-| floating rail, lowest (V) | at least 4.0 | extracted | 4.159 | 4.191 | 4.036 | 4.183 |
-| floating rail, highest (V) | at most 4.4 | extracted | 4.328 | 4.322 | 4.201 | 4.374 |
-| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | extracted | **6.08** | **6.01** | **6.11** | **6.06** |
-| largest \|Vgd\| at 5.25 V (V) | at most 10.5 | extracted | 7.61 | 8.09 | 6.62 | 8.01 |
-| largest \|Vds\| at 5.25 V (V) | at most 10.5 | extracted | 7.38 | 7.83 | 6.86 | 7.84 |
-| dead time after trim (ns) | 1.0 to 4.0 | extracted | 2.44 to 2.64 | 2.04 to 2.83 | 2.26 to 3.08 | 2.23 to 2.59 |
-| delay, fast range (ns) | at most 15 | extracted | 6.10 | 6.36 | 7.45 | 5.25 |
-| rail at 90% after enable (us) | at most 10 | extracted | 6.32 | 5.33 | 7.32 | 4.31 |
+| floating rail, lowest (V) | at least 4.0 | extracted | 4.160 | 4.190 | 4.038 | 4.183 |
+| floating rail, highest (V) | at most 4.4 | extracted | 4.327 | 4.318 | 4.200 | 4.374 |
+| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | extracted | **6.08** | **6.09** | **6.11** | **6.06** |
+| largest \|Vgd\| at 5.25 V (V) | at most 10.5 | extracted | 8.04 | 7.19 | 7.02 | 8.65 |
+| largest \|Vds\| at 5.25 V (V) | at most 10.5 | extracted | 7.87 | 7.49 | 6.92 | 8.48 |
+| dead time after trim (ns) | 1.0 to 4.0 | extracted | 2.44 to 2.66 | 1.92 to 2.86 | 2.25 to 3.14 | 2.22 to 2.59 |
+| delay, fast range (ns) | at most 15 | extracted | 6.10 | 6.39 | 7.45 | 5.27 |
+| rail at 90% after enable (us) | at most 10 | extracted | 3.32 | 4.33 | 4.33 | 3.32 |
+| spread of the settled rail after enable (mV), own row | at most 60 | extracted | 22.7 | 22.5 | 26.6 | 8.2 |
+| **highest rail after enable (V), own row** | at most 4.4 | extracted | **4.410** | 4.321 | 4.229 | 4.397 |
+| rises of OK with the rail below 3.5 V, own row | 0 | extracted | 0 | 0 | 0 | 0 |
 | both devices of a segment on at enable (ns) | 0 | extracted | 0 | 0 | 0 | 0 |
-| switch node follows after a slow ramp (us) | at most 20 | extracted | 7.01 | 8.26 | 7.76 | 6.76 |
-| phase margin, bandgap and IBIAS loops (deg) | at least 45 | schematic | 75.8 | 76.8 | 77.1 | 73.9 |
+| switch node follows after a slow ramp (us) | at most 20 | extracted | 5.51 | 6.01 | 6.01 | 5.26 |
+| phase margin, bandgap and IBIAS loops (deg) | at least 45 | schematic | 75.7 | 76.6 | 77.0 | 73.8 |
 | high-side on-resistance (ohm), stretch | at most 4 at ss_hot | extracted | | | 1.77 | |
 | rail droop over one high-side phase (V), own row | at most 0.08 | extracted | 0.060 | 0.048 | 0.048 | 0.071 |
-| rail of the efficiency run, fast range (V), own rows | 4.0 to 4.4 | extracted | 4.20 to 4.31 | 4.22 to 4.28 | 4.08 to 4.17 | 4.27 to 4.36 |
+| rail of the efficiency run, fast range (V), own rows | 4.0 to 4.4 | extracted | 4.20 to 4.32 | 4.22 to 4.28 | 4.07 to 4.16 | 4.26 to 4.34 |
 
-The rail bench (fast range at 25% and 95%, low range at 95%) over ten mismatch samples at tt spans 4.129 to 4.354 V, so both mismatch rows are met. Before trim, at code 4, the dead time over twenty mismatch samples at tt is 2.38 to 2.94 ns, and the stretch row reads 2.26 ns at three sigma below its mean. The production trim absorbs that spread because it measures each part: it sweeps the eight codes at 27 C and keeps the code whose mean dead time is nearest 2.5 ns, and with steps of at most 0.34 ns a part anywhere in that spread ends within half a step of 2.5 ns at 27 C (from the step size, not a run); the four corners then give 2.04 to 3.08 ns after trim. The loop bench at tt keeps the rail within 4.151 to 4.319 V in the fast range and 4.131 to 4.368 V in the low range through the duty step, the RANGE change, EN off and on, and the 100 kHz tone, so both loop rows are met. Its limit cycle over the last six periods is 4 to 39 mV in the fast range; in the low range it is 30 mV after the duty step and 14 mV after the RANGE change, while the EN case (177 mV) and the tone (122 mV) end before the rail has settled. The startup runs print a stress of |Vgs| up to 6.27 V, |Vgd| up to 7.80 V and |Vds| up to 7.61 V, all at ff_cold; the |Vgs| above 5.5 V is the same logic overshoot as in the soa runs.
+The rail bench (fast range at 25% and 95%, low range at 95%) over ten mismatch samples at tt spans 4.130 to 4.353 V, so both mismatch rows are met. Before trim, at code 4, the dead time over twenty mismatch samples at tt is 2.37 to 2.94 ns, and the stretch row reads 2.25 ns at three sigma below its mean. The production trim absorbs that spread because it measures each part: it sweeps the eight codes at 27 C and keeps the code whose mean dead time is nearest 2.5 ns, and with steps of at most 0.34 ns a part anywhere in that spread ends within half a step of 2.5 ns at 27 C (from the step size, not a run); the four corners then give 1.92 to 3.14 ns after trim. The loop bench at tt keeps the rail within 4.151 to 4.321 V in the fast range and 4.131 to 4.367 V in the low range through the duty step, the RANGE change, EN off and on, and the 100 kHz tone, so both loop rows are met. Its limit cycle over the last six periods is 4 to 37 mV in the fast range; in the low range it is 18 mV after the duty step and 14 mV after the RANGE change, while the EN case (164 mV) and the tone (122 mV) end before the rail has settled. The startup runs start from an empty CBOOT with the hold, the rail samples and the OK latch where EN low leaves them; their rail figures are the worst over both ranges. At ff and 85 C (fast transistors, passives low, rows of the project's own) the rail reaches 90% in 1.94 to 3.33 us at 4.5 V and 1.94 to 4.31 us at 5.25 V, peaks at 4.09 to 4.38 V, and OK never rises below 3.5 V; the fast range at 5.25 V ends its 6 us run with its period means spread by 65 mV, so **startup_settled_ff_hot_high** is not met (signoff/pending); the other three runs spread by 23 to 40 mV. The highest rail after enable misses at tt in the low range only, where the rail keeps rising for three to four periods after the hold stops (design notes, start-up from the state that EN low leaves).
 
 |Vgs| is the one locked row that the extracted circuit misses at every corner: the fast edges of small logic gates overshoot both rails through the next stage's gate-drain capacitance (design notes, logic overshoot against the gate limit). The power_stage configuration passes on its own: zero DRC errors in KLayout's and Magic's decks, an LVS match, area 34,170 um² (346 by 99 um) and a high-side on-resistance of 1.14 to 1.77 ohm over tt, ss_hot and ff_cold, in the run of signoff/power_stage.toml inside the same `.ci/run`. The timing model is not built, so its two rows have no value.
 
@@ -102,24 +105,24 @@ The rail loop is a sampled bang-bang loop, so it has no phase margin to show. Af
 
 ### CPU per bench
 
-Measured in the sign-off run above (commit b4773e0), with eight runs in parallel on eight cores, so each figure is the wall time of single-threaded runs under full load, taken from the times of the files in each run folder.
+Measured in the sign-off run above (commit 0c1c936), with eight runs in parallel on eight cores, so each figure is the wall time of single-threaded runs under full load, taken from the times of the files in each run folder.
 
 | Bench | Runs, four corners | Simulated per run | Median per run | All runs |
 |---|---|---|---|---|
-| fast | 4 | 3 us | 3.5 min | 14 min |
-| low | 4 | 6 us | 3.3 min | 13 min |
-| function | 40 | 2 to 3.2 us | 3.1 min | 124 min |
-| rail | 10 samples at tt | 6 us | 7.0 min | 70 min |
-| soa | 16 | 1.25 to 5 us | 2.3 min | 37 min |
-| trim | 4 commands | 16.5 us at tt | 21.5 min | 86 min |
-| startup | 16 | 3 to 8 us | 4.0 min | 69 min |
-| poweron | 4 | 11 us | 12.5 min | 51 min |
-| loop | 8 at tt | 4 to 16 us | 6.2 min | 53 min |
+| fast | 4 | 3 us | 2.4 min | 10 min |
+| low | 4 | 6 us | 2.5 min | 10 min |
+| function | 40 | 2 to 3.2 us | 1.3 min | 53 min |
+| rail | 10 samples at tt | 6 us | 2.7 min | 27 min |
+| soa | 16 | 1.25 to 5 us | 1.7 min | 28 min |
+| trim | 4 commands | 16.5 us at tt | 10.6 min | 42 min |
+| startup | 20, four of them at ff and 85 C | 3 to 16 us | 3.6 min | 60 min |
+| poweron | 4 | 11 us | 6.1 min | 24 min |
+| loop | 8 at tt | 4 to 16 us | 3.4 min | 28 min |
 | stability | 4 | .ac | under 0.1 min | 0.1 min |
-| ron | 1 | 1 us | 0.7 min | 0.7 min |
-| spread | 20 samples at tt | 0.75 us | 1.1 min | 23 min |
+| ron | 1 | 1 us | 0.3 min | 0.3 min |
+| spread | 20 samples at tt | 0.75 us | 0.7 min | 13 min |
 
-The runs add up to about 540 CPU-minutes against the 240 of the budget. The spec check of signoff/ostler_gate.toml took 73 minutes on eight cores, its fault 5 minutes, signoff/power_stage.toml about 1 minute, and the whole `.ci/run` 79 minutes (554 CPU-minutes), against the 30 minutes aimed at, so ci_time stays in signoff/pending. One lever is kept: the poweron bench takes steps of up to 2 ns between edges, which left its settle time unchanged. The same lever in the startup bench moved the stress it prints by 12 V through a step artefact and was dropped, and in the function and loop benches it moved the rail by 2 and 13 mV, more than the margins of rail_max and loop_rail_max at the time, and was not applied (design notes).
+The runs add up to about 295 CPU-minutes against the 240 of the budget. The spec check of signoff/ostler_gate.toml took 41 minutes on eight cores, its fault 2.4 minutes, signoff/power_stage.toml under 1 minute, and the whole `.ci/run` 43.5 minutes (305 CPU-minutes, user and system time), against the 30 minutes aimed at, so ci_time stays in signoff/pending. The benches that this commit leaves unchanged ran in about half the time per run of the sign-off of commit b4773e0 (function 1.3 against 3.1 minutes), so part of the drop comes from the machine or its load, not from the project. Two levers are kept: the poweron bench takes steps of up to 2 ns between edges, which left its settle time unchanged, and the empty-rail runs of the startup bench take steps of up to 1 ns, which moved the rail's peak by 1 mV (design notes); the forced-set startup runs keep 0.5 ns. Steps of 2 ns in the function and loop benches moved the rail by 2 and 13 mV, more than the margins of rail_max and loop_rail_max at the time, and were not applied (design notes).
 
 ### Planted faults
 
