@@ -35,6 +35,9 @@ def test_period_means_of_the_last_periods():
     # a rail rising 30 mV a period: the last four periods are centred on 4.5, 5.5, 6.5, 7.5 us
     means = post.period_means(time, 4.2 + 0.03e6 * time, 1e-6)
     assert means == pytest.approx([4.335, 4.365, 4.395, 4.425], abs=1e-3)
+    # the same slope falling gives the means in the other order
+    means = post.period_means(time, 4.6 - 0.03e6 * time, 1e-6)
+    assert means == pytest.approx([4.465, 4.435, 4.405, 4.375], abs=1e-3)
     with pytest.raises(post.PostError):
         post.period_means(time, 0 * time + 4.2, 3e-6)
 
