@@ -1,4 +1,6 @@
-* floating rail at fast 25% and 95% and low 95% duty
+* floating rail at fast 25% and 95% and low 95% duty, from the steady-state preset; each run
+* lasts until the loop has walked to the set point of the sample and settled (the post
+* script reads the last four periods and the spread of their means)
 .include $ROOT/netlist/ostler_gate.spice
 .include $ROOT/bench/rig.spice
 .include $ROOT/bench/tank.spice
@@ -21,9 +23,9 @@ foreach case 1 2 3
   end
   reset
   if $case = 3
-    tran 0.5n 3u
+    tran 0.5n 6u
   else
-    tran 0.5n 1.5u
+    tran 0.5n 2u
   end
   write rail_{$case}.raw
   destroy all

@@ -9,7 +9,7 @@
 * in the charged case both high-side latches start set, the high side on and SW at PVDD.
 * the hold capacitor, the rail samples and the OK latch start where EN low leaves them
 .param tank_i0=0 tank_vc0=0 hs_init={charged} sw_init={vdd*charged}
-.save v(en) v(sw) v(xdut.bst) v(xdut.ok) v(xdut.bgood) v(xdut.pg) v(xdut.setpoint)
+.save v(en) v(pwm) v(sw) v(xdut.bst) v(xdut.ok) v(xdut.bgood) v(xdut.pg) v(xdut.setpoint)
 + v(xdut.xuv.vhold) i(vpvdd) v(xdut.xps.hg0) v(xdut.lg0)
 * the empty-rail runs take steps of up to 1 ns (their rail peak moved by 1 mV against 0.5 ns);
 * the forced-set runs keep 0.5 ns for the overlap

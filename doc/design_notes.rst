@@ -83,6 +83,18 @@ Current from the p-well junction model
 
    The cause was found later with the diode alone (p-well at SW, deep n-well at SW + 4.2 V, both swung 0 to 5 V at 1 and 4 MHz). The combined library's card gives ``rs = {900*1e-12}``, and ngspice divides rs by the area (3500), so the series resistance is about 2.6e-13 ohm. At 5 V the two terms of its current are near 2e13 and differ only in steps of 2^-8 A, so the current through the terminals jumps by 3.906 mA while the junction carries picoamperes (-1.95 mA on average at tt). A copy of the card with only rs changed shows it: 9e-10 reproduces the error, 9e-6 makes it 10^4 times smaller, and 900 (the value in the kit's ngspice folder) removes it. The same factor sits on ps2dn and the other well diodes of that file, and ps2dn shows the error as soon as VSS moves. The junctions of the drawn core will therefore use a diode model with the kit's parameters and rs = 900.
 
+Reference and lockout over mismatch (not mended yet)
+   With the kit's device mismatch on, VREF came out 1.074 to 1.363 V over eight samples, so the VDDH lockout, which compares a divider of VDDH with VREF, let BGOOD rise anywhere from below 3.8 V to 4.87 V, and at VDDH = 4.5 V two of four whole-circuit samples never left it; the rail loop's trip points, also VREF over a divider, move with it. The error amplifier of the bandgap has a 4 by 1 um pfet pair, about 6 mV of threshold mismatch each at the kit's 12 mV um, and its offset reaches VREF multiplied by R2/R1, about 10; by the kit's mismatch coefficients (an estimate, not a run) the 4 by 2 um mirror devices and R1 (0.35 by 17 um) add roughly 20 mV and 5 mV more. Operating points of uvlo alone at tt and 5 V over 24 seeds give a standard deviation of 76 mV. The lockout bench (bench/lockout.sp) over eight samples at ss_cold and at ss_hot gives 3.85 to 4.85 V, seven of sixteen above 4.5 V; the rail bench, now run until the loop has settled and read over its last four periods, and the startup bench at 4.5 V over mismatch samples give the figures in signoff/pending (design runs of the circuit as committed).
+
+   Attempts at a mend, in design runs (uvlo alone, or the named bench with the extracted core); none is in the circuit:
+
+   #. Amplifier pair 40 by 20 um over 6 by 20 um loads, Q1 at four times the branch current (delta VBE = VT ln 32, so the offset reaches VREF times about 6), mirrors 24 by 12 um, still on VPB: the bandgap loop's phase margin fell to -6 degrees at tt, from the 3.4 pF that the mirrors put on VPB.
+   #. The same with MPD four branches wide and CC1 2 pF: 67 degrees, a standard deviation of 6.0 mV over 24 seeds, and the lockout over eight samples at ss_cold and ss_hot at 4.18 to 4.32 V; but the short-channel devices that VPB biases then followed a long-channel master and carried 34% more current at tt and 28% more at ff and -40 C, the preset of the hold rose from 1.64 to 1.98 V, and the startup bench at tt in the low range settled at 4.46 V and peaked at 4.49 V. R1 1.41 um wide against R2 0.35 um also made VREF fall 25 mV further below tt at ss and 85 C (uvlo alone), because the width of the poly moves with the transistor corner, and the function bench at ss_hot read 3.999 V in the fast range at 95% duty; with R1 and R2 both 0.69 um wide, which removes that term, it still read 3.982 V at 75% duty, with the larger VPB currents of this attempt.
+   #. The long mirrors on a gate node of their own (VPG, with a diode MPGD fed by MNG2, while MNG feeds MPD and VPB as before), the preset source on VPG, a 9 uA amplifier tail and CC1 5.4 pF (a 3 uA tail with 2 to 4 pF let VREF swing between 0.8 and 1.9 V for microseconds after EN): phase margin 65 to 70 degrees, lockout 4.22 to 4.31 V over the sixteen samples, the rail bench over ten samples 4.150 to 4.339 V with its period means within 59 mV, the function bench at ss_hot 4.050 to 4.191 V (3.982 before); but VREF no longer fell at ff and 85 C (1.196 V against 1.155 V in the circuit as committed), which the rail loop's other terms are balanced against, and the startup bench at ff, 85 C, 5.25 V settled at 4.62 V in the low range, with startup peaks of 4.435 V at tt and 4.407 V at ss_hot in the low range.
+   #. Each mirror branch as four 16 by 2 um devices in series, the area of one 16 by 8 um device with the short channels of the committed circuit: VREF over the corners within 5 mV of the committed circuit (1.1588 V at ff and 85 C), a standard deviation of 8.6 mV over 24 seeds, phase margin 71 to 73 degrees, and the function bench at ff_cold 4.185 to 4.375 V (4.183 to 4.374 V committed). The startup bench from an empty CBOOT still overshot: 4.503 V at tt and 4.577 V at ff_cold in the low range with the timer as committed, where BGOOD rises 41 mV before VREF has settled from its start-up overshoot, and 4.535 V at tt and 4.490 V at ff_cold (fast range) with the timer capacitor at 1 pF. VPB sits 14 to 16 mV lower than in the committed circuit at tt and at ff, -40 C, because MPD is a diode at a low drain voltage while the old master ran at VDDH less 0.65 V, so the devices that VPB biases carry about 10% more.
+
+   What remains is the start-up from an empty CBOOT: BGOOD must wait for VREF to settle, and VPB must keep its old relation to the branch current, before the start-up peaks can be compared with the committed circuit's again. The rows over mismatch stay in signoff/pending until then.
+
 Rail loop
 ---------
 

@@ -162,3 +162,8 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - serious
      - PTAT preset, cleared holds, lifted SETPOINT, latched large packets (design notes).
      - startup bench; startup_peak pending (4.41 V).
+   * - RL-5
+     - Mismatch moved VREF by up to 13%; the lockout rose at 3.8 to 4.9 V.
+     - serious
+     - Not mended; attempts in the design notes (reference and lockout over mismatch).
+     - lockout, rail and startup benches over mismatch; pending.

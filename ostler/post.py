@@ -144,15 +144,24 @@ RAIL_CASES = [("1", FAST), ("2", FAST), ("3", LOW)]
 
 
 def bench_rail(folder, vdd, vddl):
-    lowest, highest = np.inf, -np.inf
+    """Rail over the last four periods of each run, once the spread of their means shows
+    that the loop has walked from the preset to the set point of this sample."""
+    lowest, highest, spread = np.inf, -np.inf, 0.0
     for name, case in RAIL_CASES:
         data = load(folder, f"rail_{name}.raw")
-        low, high = measure.rail(data["time"], need(data, "xdut.bst"), need(data, "sw"),
-                                 case["period"], case["settle"] - 0.25e-6)
-        print(f"run {name}: rail {low:.3f} to {high:.3f} V")
+        time = data["time"]
+        rail = need(data, "xdut.bst") - need(data, "sw")
+        means = period_means(time, rail, case["period"])
+        start = last_periods(time, case["period"], 4)[0][0]
+        low, high = measure.rail(time, need(data, "xdut.bst"), need(data, "sw"),
+                                 case["period"], start)
+        print(f"run {name}: rail {low:.3f} to {high:.3f} V, period means spread by "
+              f"{(means.max() - means.min()) * 1e3:.1f} mV")
         lowest, highest = min(lowest, low), max(highest, high)
+        spread = max(spread, means.max() - means.min())
     print(f"rail_min_v = {lowest:.4g}")
     print(f"rail_max_v = {highest:.4g}")
+    print(f"rail_settle_mv = {spread * 1e3:.4g}")
 
 
 OK_RAIL_MIN = 3.5
@@ -193,9 +202,16 @@ def bench_startup(folder, vdd, vddl):
     overlap = both_on_time(time, data)
     print(f"peak_pvdd_current_ma = {-need(data, 'i(vpvdd)').min() * 1e3:.4g}")
     print(f"overlap_ns = {overlap * 1e9:.4g}")
+    print(f"missed_after_start = {missed_after_start(time, need(data, 'pwm'), need(data, 'sw'), vdd, enable[0])}")
 
     # a run that starts charged shows the forced-set latches, not the rise of the rail
     if rail[0] >= 1.0:
+        return
+    # a rail that never charges has no settled value: the rows on the rail figures get none
+    # and fail as not measured, while the missed periods above already count every period
+    if rail.max() < 1.0:
+        print(f"the rail never charges (at most {rail.max():.3g} V), so no rail figure is printed",
+              file=sys.stderr)
         return
     # the settled rail is the mean of the last four periods; their spread says whether it has
     # settled, and a row on it fails a run that ends unsettled
@@ -207,6 +223,23 @@ def bench_startup(folder, vdd, vddl):
     print(f"rail_t90_us = {rail_rise_time(time, rail, enable[0], final) * 1e6:.4g}")
     print(f"rail_peak_v = {rail[after].max():.4g}")
     print(f"ok_rises_low = {ok_rises_below(time, need(data, 'xdut.ok'), rail, vdd)}")
+
+
+def missed_after_start(time, v_in, v_sw, vdd, enable):
+    """Input periods that the switch node misses from the one after its first rise to the
+    end; a switch node that never rises after enable misses every period after it."""
+    rises = measure.crossings(time, v_sw, 0.5 * vdd, +1)
+    rises = rises[rises > enable]
+    edges = measure.crossings(time, v_in, 0.5 * (v_in.max() + v_in.min()), +1)
+    if not len(rises):
+        return int(np.sum(edges > enable))
+    # the first pulse may be cut short by OK rising inside it, so counting starts at the
+    # next input edge
+    after = edges[edges > rises[0]]
+    if len(after) < 2:
+        raise PostError("fewer than two input periods after the switch node first rises")
+    bad, _ = measure.bad_cycles(time, v_in, v_sw, vdd, after[0] - 1e-12)
+    return bad
 
 
 def both_on_time(time, data):

@@ -105,10 +105,68 @@ def test_function_figures_from_known_waveforms(supplies, tmp_path, capsys):
     assert "rail_min_v = 4.25\n" in out and "rail_max_v = 4.25\n" in out
 
 
-def startup_columns(time, rail, ok):
+def startup_columns(time, rail, ok, sw=None):
     zero = 0 * time
-    return {"time": time, "en": np.where(time > 0.2e-6, 1.8, 0.0), "sw": zero, "xdut.bst": rail,
-            "xdut.ok": ok, "i(vpvdd)": zero - 0.001, "xdut.xps.hg0": zero, "xdut.lg0": zero + 5.0}
+    pwm = np.where(np.mod(time - 5e-9, 250e-9) < 125e-9, 1.8, 0.0)
+    return {"time": time, "en": np.where(time > 0.2e-6, 1.8, 0.0), "pwm": pwm,
+            "sw": zero if sw is None else sw, "xdut.bst": rail, "xdut.ok": ok,
+            "i(vpvdd)": zero - 0.001, "xdut.xps.hg0": zero, "xdut.lg0": zero + 5.0}
+
+
+def following_sw(time, start, skip=(), first_width=125e-9):
+    """SW that follows the 4 MHz input from the period starting at start, 10 ns late, with
+    the periods starting at the times in skip left out and the first pulse first_width wide."""
+    sw = 0 * time
+    for begin in np.arange(start, time[-1] - 250e-9, 250e-9):
+        if any(abs(begin - t) < 1e-9 for t in skip):
+            continue
+        width = first_width if begin == start else 125e-9
+        sw = np.where((time > begin + 10e-9) & (time < begin + 10e-9 + width), 5.0, sw)
+    return sw
+
+
+def test_missed_periods_after_the_first_rise(supplies, tmp_path, capsys):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    time = np.linspace(0, 4e-6, 80001)
+    rail = 0 * time + 4.2
+    # SW starts at 1.005 us with a pulse that OK cuts to 40 ns, then misses the period at 2.505 us
+    sw = following_sw(time, 1.005e-6, skip=[2.505e-6], first_width=40e-9)
+    write_raw(tmp_path / "startup_run.raw", startup_columns(time, rail, 0 * time + 5, sw))
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    assert "missed_after_start = 1\n" in capsys.readouterr().out
+    # two misses count two
+    sw = following_sw(time, 1.005e-6, skip=[2.505e-6, 3.005e-6])
+    write_raw(tmp_path / "startup_run.raw", startup_columns(time, rail, 0 * time + 5, sw))
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    assert "missed_after_start = 2\n" in capsys.readouterr().out
+
+
+def test_a_switch_node_that_never_rises_misses_every_period(supplies, tmp_path, capsys):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    time = np.linspace(0, 4e-6, 80001)
+    write_raw(tmp_path / "startup_run.raw", startup_columns(time, 0 * time + 4.2, 0 * time + 5))
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    # input rises at 0.255, 0.505 ... 3.755 us after EN at 0.2 us: 15 periods
+    assert "missed_after_start = 15\n" in capsys.readouterr().out
+
+
+def test_an_empty_rail_prints_its_missed_periods_and_no_rail_figure(supplies, tmp_path, capsys):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    time = np.linspace(0, 4e-6, 80001)
+    write_raw(tmp_path / "startup_run.raw", startup_columns(time, 0 * time, 0 * time))
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "missed_after_start = 15\n" in out
+    assert "rail_t90_us" not in out and "rail_peak_v" not in out and "rail_settle_mv" not in out
+
+
+def test_missed_periods_need_the_input(supplies, tmp_path):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    time = np.linspace(0, 4e-6, 40001)
+    columns = startup_columns(time, 0 * time + 4.2, 0 * time + 5)
+    del columns["pwm"]
+    write_raw(tmp_path / "startup_run.raw", columns)
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
 
 
 def test_startup_figures_from_an_empty_rail(supplies, tmp_path, capsys):
@@ -215,3 +273,41 @@ def test_loop_too_short_for_the_limit_cycle_fails(supplies, tmp_path):
     supplies.setenv("SIGNOFF_RANGE_FAST", "1")
     loop_raw(tmp_path / "loop.raw", [4.2, 4.2, 4.2, 4.2])
     assert post.main(["post", "loop", str(tmp_path)]) == 1
+
+
+def rail_run(path, period, periods, rail_of_time):
+    time = np.linspace(0, periods * period, periods * 400 + 1)
+    sw = np.where(np.mod(time, period) > period / 2, 5.0, 0.0)
+    write_raw(path, {"time": time, "v(pwm)": 0 * time, "v(sw)": sw,
+                     "v(xdut.bst)": sw + rail_of_time(time)})
+
+
+def test_rail_read_over_the_last_four_periods(supplies, tmp_path, capsys):
+    # fast runs: 8 periods of 250 ns, a dip to 3.9 V in the first period is before the
+    # reading; run 2 still walks down 10 mV a period at the end (30 mV spread)
+    rail_run(tmp_path / "rail_1.raw", 250e-9, 8, lambda t: np.where(t < 250e-9, 3.9, 4.2))
+    rail_run(tmp_path / "rail_2.raw", 250e-9, 8, lambda t: 4.3 - 10e-3 * np.minimum(np.floor(t / 250e-9), 7))
+    # low run: 6 periods of 1 us, at 4.15 V in its last four
+    rail_run(tmp_path / "rail_3.raw", 1e-6, 6, lambda t: np.where(t < 2e-6, 4.45, 4.15))
+    assert post.main(["post", "rail", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "rail_min_v = 4.15\n" in out
+    # run 2's last four periods sit at 4.26, 4.25, 4.24 and 4.23 V
+    assert "rail_max_v = 4.26\n" in out
+    assert float(out.split("rail_settle_mv = ")[1].split()[0]) == pytest.approx(30, abs=0.5)
+
+
+def test_rail_that_walks_up_shows_the_same_spread(supplies, tmp_path, capsys):
+    rail_run(tmp_path / "rail_1.raw", 250e-9, 8, lambda t: 4.2 + 20e-3 * np.minimum(np.floor(t / 250e-9), 7))
+    rail_run(tmp_path / "rail_2.raw", 250e-9, 8, lambda t: 0 * t + 4.2)
+    rail_run(tmp_path / "rail_3.raw", 1e-6, 6, lambda t: 0 * t + 4.2)
+    assert post.main(["post", "rail", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("rail_settle_mv = ")[1].split()[0]) == pytest.approx(60, abs=0.5)
+    assert "rail_max_v = 4.34\n" in out and "rail_min_v = 4.2\n" in out
+
+
+def test_rail_needs_every_run(supplies, tmp_path):
+    rail_run(tmp_path / "rail_1.raw", 250e-9, 8, lambda t: 0 * t + 4.2)
+    rail_run(tmp_path / "rail_2.raw", 250e-9, 8, lambda t: 0 * t + 4.2)
+    assert post.main(["post", "rail", str(tmp_path)]) == 1
