@@ -202,11 +202,11 @@ def bench_startup(folder, vdd, vddl):
     overlap = both_on_time(time, data)
     print(f"peak_pvdd_current_ma = {-need(data, 'i(vpvdd)').min() * 1e3:.4g}")
     print(f"overlap_ns = {overlap * 1e9:.4g}")
-    print(f"missed_after_start = {missed_after_start(time, need(data, 'pwm'), need(data, 'sw'), vdd, enable[0])}")
 
     # a run that starts charged shows the forced-set latches, not the rise of the rail
     if rail[0] >= 1.0:
         return
+    print(f"missed_after_start = {missed_after_start(time, need(data, 'pwm'), need(data, 'sw'), vdd, enable[0])}")
     # a rail that never charges has no settled value: the rows on the rail figures get none
     # and fail as not measured, while the missed periods above already count every period
     if rail.max() < 1.0:

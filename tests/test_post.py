@@ -128,7 +128,7 @@ def following_sw(time, start, skip=(), first_width=125e-9):
 def test_missed_periods_after_the_first_rise(supplies, tmp_path, capsys):
     supplies.setenv("SIGNOFF_RANGE_FAST", "1")
     time = np.linspace(0, 4e-6, 80001)
-    rail = 0 * time + 4.2
+    rail = np.minimum(4.2, 4e6 * time)
     # SW starts at 1.005 us with a pulse that OK cuts to 40 ns, then misses the period at 2.505 us
     sw = following_sw(time, 1.005e-6, skip=[2.505e-6], first_width=40e-9)
     write_raw(tmp_path / "startup_run.raw", startup_columns(time, rail, 0 * time + 5, sw))
@@ -144,7 +144,8 @@ def test_missed_periods_after_the_first_rise(supplies, tmp_path, capsys):
 def test_a_switch_node_that_never_rises_misses_every_period(supplies, tmp_path, capsys):
     supplies.setenv("SIGNOFF_RANGE_FAST", "1")
     time = np.linspace(0, 4e-6, 80001)
-    write_raw(tmp_path / "startup_run.raw", startup_columns(time, 0 * time + 4.2, 0 * time + 5))
+    write_raw(tmp_path / "startup_run.raw",
+              startup_columns(time, np.minimum(4.2, 4e6 * time), 0 * time + 5))
     assert post.main(["post", "startup", str(tmp_path)]) == 0
     # input rises at 0.255, 0.505 ... 3.755 us after EN at 0.2 us: 15 periods
     assert "missed_after_start = 15\n" in capsys.readouterr().out
@@ -163,7 +164,7 @@ def test_an_empty_rail_prints_its_missed_periods_and_no_rail_figure(supplies, tm
 def test_missed_periods_need_the_input(supplies, tmp_path):
     supplies.setenv("SIGNOFF_RANGE_FAST", "1")
     time = np.linspace(0, 4e-6, 40001)
-    columns = startup_columns(time, 0 * time + 4.2, 0 * time + 5)
+    columns = startup_columns(time, np.minimum(4.2, 4e6 * time), 0 * time + 5)
     del columns["pwm"]
     write_raw(tmp_path / "startup_run.raw", columns)
     assert post.main(["post", "startup", str(tmp_path)]) == 1
@@ -197,6 +198,14 @@ def test_startup_charged_run_prints_no_rise(supplies, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "overlap_ns = 0\n" in out
     assert "rail_t90_us" not in out and "rail_peak_v" not in out
+    # its switch node starts high and rises again only near the end, which leaves no whole
+    # period to count; the missed periods belong to empty-rail runs and are not printed here
+    sw = np.where(time > 3.9e-6, 5.0, 0.0) + np.where(time < 0.1e-6, 5.0, 0.0)
+    columns = startup_columns(time, 0 * time + 4.2, 0 * time + 5.0, sw)
+    columns["xdut.bst"] = sw + 4.2
+    write_raw(tmp_path / "startup_run.raw", columns)
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    assert "missed_after_start" not in capsys.readouterr().out
 
 
 def test_startup_that_ends_unsettled_prints_its_spread(supplies, tmp_path, capsys):

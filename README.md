@@ -127,6 +127,8 @@ Measured in the sign-off run above (commit 0c1c936), with eight runs in parallel
 
 The runs add up to about 295 CPU-minutes against the 240 of the budget. The spec check of signoff/ostler_gate.toml took 41 minutes on eight cores, its fault 2.4 minutes, signoff/power_stage.toml under 1 minute, and the whole `.ci/run` 43.5 minutes (305 CPU-minutes, user and system time), against the 30 minutes aimed at, so ci_time stays in signoff/pending. The benches that this commit leaves unchanged ran in about half the time per run of the sign-off of commit b4773e0 (function 1.3 against 3.1 minutes), so part of the drop comes from the machine or its load, not from the project. Two levers are kept: the poweron bench takes steps of up to 2 ns between edges, which left its settle time unchanged, and the empty-rail runs of the startup bench take steps of up to 1 ns, which moved the rail's peak by 1 mV (design notes); the forced-set startup runs keep 0.5 ns. Steps of 2 ns in the function and loop benches moved the rail by 2 and 13 mV, more than the margins of rail_max and loop_rail_max at the time, and were not applied (design notes).
 
+On commit 8cbf344, which adds the longer rail runs (2 and 6 us), the lockout bench (sixteen runs) and the startup bench over four samples at 4.5 V, the spec check of signoff/ostler_gate.toml took 45 minutes and `.ci/run` 47.5 minutes (343 CPU-minutes); that run ended with an error of the startup post script on the forced-set runs, mended in the commit after it, so it did not reach signoff/power_stage.toml.
+
 ### Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project before it reruns one check. tests/faults/clamp_to_vddh.patch returns the replica clamp of the PG pump to VDDH instead of SETPOINT, so PG is clamped near VDDH and the rail of the efficiency run must leave its window (fast_rail_max; 4.99 V at tt in a design run on the extracted core, commit b4773e0 with the patch). tests/faults/segments_strapped.patch straps segments 1 to 3 of the drawn power_stage to the gate tracks of segment 0, which LVS must refuse (signoff/power_stage.toml).
