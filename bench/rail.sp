@@ -1,6 +1,6 @@
-* floating rail at fast 25% and 95% and low 95% duty, from the steady-state preset; each run
-* lasts until the loop has walked to the set point of the sample and settled (the post
-* script reads the last four periods and the spread of their means)
+* floating rail at fast 25% and 95% and low 95% duty, from the steady-state preset; the post
+* script reads the last four periods of each run and the spread of their means, which shows
+* whether the loop has walked to the set point of the sample and settled by then
 .include $ROOT/netlist/ostler_gate.spice
 .include $ROOT/bench/rig.spice
 .include $ROOT/bench/tank.spice

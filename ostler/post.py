@@ -144,8 +144,8 @@ RAIL_CASES = [("1", FAST), ("2", FAST), ("3", LOW)]
 
 
 def bench_rail(folder, vdd, vddl):
-    """Rail over the last four periods of each run, once the spread of their means shows
-    that the loop has walked from the preset to the set point of this sample."""
+    """Rail over the last four periods of each run, and the spread of their means, which
+    shows whether the loop has walked from the preset to the set point of this sample."""
     lowest, highest, spread = np.inf, -np.inf, 0.0
     for name, case in RAIL_CASES:
         data = load(folder, f"rail_{name}.raw")
