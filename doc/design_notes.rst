@@ -92,8 +92,9 @@ Reference and lockout over mismatch (not mended yet)
    #. The same with MPD four branches wide and CC1 2 pF: 67 degrees, a standard deviation of 6.0 mV over 24 seeds, and the lockout over eight samples at ss_cold and ss_hot at 4.18 to 4.32 V; but the short-channel devices that VPB biases then followed a long-channel master and carried 34% more current at tt and 28% more at ff and -40 C, the preset of the hold rose from 1.64 to 1.98 V, and the startup bench at tt in the low range settled at 4.46 V and peaked at 4.49 V. R1 1.41 um wide against R2 0.35 um also made VREF fall 25 mV further below tt at ss and 85 C (uvlo alone), because the width of the poly moves with the transistor corner, and the function bench at ss_hot read 3.999 V in the fast range at 95% duty; with R1 and R2 both 0.69 um wide, which removes that term, it still read 3.982 V at 75% duty, with the larger VPB currents of this attempt.
    #. The long mirrors on a gate node of their own (VPG, with a diode MPGD fed by MNG2, while MNG feeds MPD and VPB as before), the preset source on VPG, a 9 uA amplifier tail and CC1 5.4 pF (a 3 uA tail with 2 to 4 pF let VREF swing between 0.8 and 1.9 V for microseconds after EN): phase margin 65 to 70 degrees, lockout 4.22 to 4.31 V over the sixteen samples, the rail bench over ten samples 4.150 to 4.339 V with its period means within 59 mV, the function bench at ss_hot 4.050 to 4.191 V (3.982 before); but VREF no longer fell at ff and 85 C (1.196 V against 1.155 V in the circuit as committed), which the rail loop's other terms are balanced against, and the startup bench at ff, 85 C, 5.25 V settled at 4.62 V in the low range, with startup peaks of 4.435 V at tt and 4.407 V at ss_hot in the low range.
    #. Each mirror branch as four 16 by 2 um devices in series, the area of one 16 by 8 um device with the short channels of the committed circuit: VREF over the corners within 5 mV of the committed circuit (1.1588 V at ff and 85 C), a standard deviation of 8.6 mV over 24 seeds, phase margin 71 to 73 degrees, and the function bench at ff_cold 4.185 to 4.375 V (4.183 to 4.374 V committed). The startup bench from an empty CBOOT still overshot: 4.503 V at tt and 4.577 V at ff_cold in the low range with the timer as committed, where BGOOD rises 41 mV before VREF has settled from its start-up overshoot, and 4.535 V at tt and 4.490 V at ff_cold (fast range) with the timer capacitor at 1 pF. VPB sits 14 to 16 mV lower than in the committed circuit at tt and at ff, -40 C, because MPD is a diode at a low drain voltage while the old master ran at VDDH less 0.65 V, so the devices that VPB biases carry about 10% more.
+   #. Attempt 4 again, with the amplifier pair 40 by 20 um over 6 by 20 um loads, R1 and R2 0.69 um wide (61 and 330 um long), the diode stack four units wide fed by an 8 by 2 um nfet, MNG 1.8 um wide so that VPB sits within 0.2 mV of the committed circuit at tt and 5 V (7 to 12 mV off at ss and ff, -40 and 85 C), a 12 by 2 um tail and CC1 38 by 38 um (about 3 pF). Uvlo alone: VREF within 4 mV of the committed circuit at tt and at ss and ff at -40 and 85 C, a standard deviation of 6.9 mV over 24 seeds at tt and 5 V, and a phase margin of 56.5 to 59.8 degrees over the four corners (stability bench). With the start-up kick as committed (one 1 by 20 um device), the lockout bench over the sixteen samples gave 4.13 to 4.30 V, and the rail bench over the ten samples 4.129 to 4.356 V, with period means spreading by 6.4 to 62.1 mV (one sample above 60 mV). Startup bench: 4.396 V at tt in the low range (4.410 V committed), but at ff_cold the bandgap relaxed for about 5 us, VREF swinging between 0.87 and 1.50 V: the start-up kick drove VGM to 1.5 V before VREF rose, the amplifier then pulled VGM down to 0.6 V, where MNG, and through VPB the amplifier's own tail, almost stop, so VGM recovered at about 0.1 V/us while VREF fell until the start-up circuit fired again. SW started 1.75 us later than in the committed circuit, and the fast range at ff_cold ended its run with its period means spread by 72 mV (3.5 mV committed). With the kick through three 1 by 20 um devices in series the relaxation was gone at all six corners tried (uvlo alone, tt, ss and ff at -40 and 85 C), but BGOOD came 1.0 to 1.5 us later than in the committed circuit, and in the startup bench the fast range at ss_hot ended its 6 us run with the rail at 3.87 V and still rising (a spread of 186 mV against 26.6 mV committed), the post script found fewer than two input periods after the first rise of SW at ss_cold in the fast range, and the low range at ff_cold peaked at 4.417 V (4.397 V committed); at 4.5 V none of the four mismatch samples missed a period. Half the timer capacitor's area gave spreads of 70 and 53 mV at ss_hot and ss_cold in the fast range and a peak of 4.449 V at ff_cold in the low range. A lower preset in the low range (RPRL 30 or 20 um instead of 50 um) took the low-range peaks to 4.319 and 4.310 V at ff_cold and 4.365 and 4.354 V at tt, but with 30 um OK rose once below 3.5 V at ff_cold. With the kick through two such devices in series, a 18 by 2 um tail, the timer capacitor 13 um square and RPRL 40 um, the startup runs at the four corners in both ranges gave peaks of 4.195 to 4.404 V and spreads of 8 to 57 mV, but OK rose once below 3.5 V at ss_cold in the fast range (startup_ok_early), and these runs started from an operating point in which the inner nodes of the stacks, which float while EN is low, sat low: the same circuit netlisted from a drawn schematic, whose operating point left VREF at 0.39 V and the inner nodes high, overshot to 2.1 V at tt in uvlo alone, because the stacks then carry full current as soon as VPG falls. Over 16 seeds (uvlo alone, tt, 5 V) the stacks of four 16 by 2 um devices gave 6.8 mV, four 4 by 2 um devices 7.3 mV, a 20 by 10 um pair 9.2 mV, and single 4 by 2 um mirrors on VPB as committed, with the 40 by 20 um pair, 25.7 mV, though that circuit started cleanly at all six corners. Tried in uvlo alone and not taken further: a 24 or 36 um tail (VREF 7 to 16 mV higher, start-up overshoot, and with 36 um VREF latched at VDDH at 85 C), an nfet diode on VGM during the kick (at 16 and 32 um it held VGM below the level at which VREF ends the kick), a resistor as the tail (overshoot to 1.5 to 2.1 V) and a resistor beside the tail transistor (VREF still dipped to 0.91 V at ff, -40 C, and moved by up to 9 mV).
 
-   What remains is the start-up from an empty CBOOT: BGOOD must wait for VREF to settle, and VPB must keep its old relation to the branch current, before the start-up peaks can be compared with the committed circuit's again. The rows over mismatch stay in signoff/pending until then.
+   Attempt 5 shows that the stacked mirrors on their own gate node and the larger pair bring VREF's standard deviation to 6.9 mV, the lockout over mismatch to 4.13 to 4.30 V and the rail over mismatch to 4.129 to 4.356 V, and that the larger bandgap needs a start-up of its own: stacks whose inner nodes start from a defined level, an amplifier tail that does not depend on VGM, and a kick that ends when the core carries current rather than when VREF rises, so that BGOOD comes as early as in the committed circuit at every corner. The rows over mismatch stay in signoff/pending until then.
 
 Rail loop
 ---------
