@@ -167,3 +167,8 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - serious
      - Not mended; attempts in the design notes (reference and lockout over mismatch).
      - lockout, rail and startup benches over mismatch; pending.
+   * - RL-6
+     - At ss_hot a 5% to 95% duty step after a settled start took the rail to 3.96 V.
+     - moderate
+     - Not mended; figures in the design notes (rail after duty steps at ss_hot).
+     - dutystep bench; pending.

@@ -140,6 +140,35 @@ def bench_loop(folder, vdd, vddl):
     print(f"limit_cycle_mv = {(peaks.max() - peaks.min()) * 1e3:.4g}")
 
 
+def first_short_pulse(time, pwm, vddl, period):
+    """Rise of the first PWM pulse shorter than a quarter of a period: the first duty step."""
+    rises = measure.crossings(time, pwm, 0.5 * vddl, +1)
+    falls = measure.crossings(time, pwm, 0.5 * vddl, -1)
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) and later[0] - rise < 0.25 * period:
+            return float(rise)
+    raise PostError("PWM has no pulse shorter than a quarter of a period")
+
+
+def bench_dutystep(folder, vdd, vddl):
+    """Rail from the first duty step (50% to 5%) to the end of the run, and the spread of
+    the rail's means over the four periods before that step, which shows whether the
+    start from an empty CBOOT has settled."""
+    data = load(folder, "dutystep.raw")
+    time, case = data["time"], setting()
+    rail = need(data, "xdut.bst") - need(data, "sw")
+    step = first_short_pulse(time, need(data, "pwm"), vddl, case["period"])
+    period = case["period"]
+    means = np.array([measure.mean(time, rail, step - (k + 1) * period, step - k * period)
+                      for k in range(4)])
+    low, high = measure.rail(time, need(data, "xdut.bst"), need(data, "sw"), period, step)
+    print(f"step_us = {step * 1e6:.4g}")
+    print(f"settle_before_step_mv = {(means.max() - means.min()) * 1e3:.4g}")
+    print(f"rail_min_v = {low:.4g}")
+    print(f"rail_max_v = {high:.4g}")
+
+
 RAIL_CASES = [("1", FAST), ("2", FAST), ("3", LOW)]
 
 
@@ -294,6 +323,7 @@ BENCHES = {
     "function": bench_function,
     "rail": bench_rail,
     "loop": bench_loop,
+    "dutystep": bench_dutystep,
     "startup": bench_startup,
     "poweron": bench_poweron,
     "spread": bench_spread,

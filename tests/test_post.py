@@ -320,3 +320,64 @@ def test_rail_needs_every_run(supplies, tmp_path):
     rail_run(tmp_path / "rail_1.raw", 250e-9, 8, lambda t: 0 * t + 4.2)
     rail_run(tmp_path / "rail_2.raw", 250e-9, 8, lambda t: 0 * t + 4.2)
     assert post.main(["post", "rail", str(tmp_path)]) == 1
+
+
+def dutystep_raw(path, period, duties, rail_of_time, with_pwm=True):
+    """PWM of the given duty in each period from t = 0, SW following it, and a rail."""
+    points = 400
+    time = np.linspace(0, len(duties) * period, len(duties) * points + 1)
+    index = np.minimum((time / period).astype(int), len(duties) - 1)
+    phase = np.mod(time, period) / period
+    pwm = np.where(phase < np.asarray(duties)[index], 1.8, 0.0)
+    sw = np.where(pwm > 0.9, 5.0, 0.0)
+    columns = {"time": time, "v(sw)": sw, "v(xdut.bst)": sw + rail_of_time(time)}
+    if with_pwm:
+        columns["v(pwm)"] = pwm
+    write_raw(path, columns)
+
+
+def test_dutystep_reads_the_rail_from_the_first_short_pulse(supplies, tmp_path, capsys):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    period = 250e-9
+    duties = [0.5] * 10 + [0.05] * 4 + [0.95] * 4 + [0.5] * 4
+    step = 10 * period
+
+    def rail(t):
+        # 4.3 V before the step with a dip to 3.5 V in its third period (not judged), the
+        # four periods before the step at 4.20, 4.21, 4.22, 4.23 V; after the step 4.25 V
+        # with a dip to 3.95 V in the 95% phase
+        value = np.where(t < step - 4 * period, 4.3, 4.2 + 0.01 * np.floor((t - (step - 4 * period)) / period))
+        value = np.where(np.abs(t - 2.5 * period) < 5e-9, 3.5, value)
+        value = np.where(t >= step, 4.25, value)
+        return np.where(np.abs(t - 16.5 * period) < 5e-9, 3.95, value)
+
+    dutystep_raw(tmp_path / "dutystep.raw", period, duties, rail)
+    assert post.main(["post", "dutystep", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("step_us = ")[1].split()[0]) == pytest.approx(2.5, abs=0.01)
+    assert float(out.split("settle_before_step_mv = ")[1].split()[0]) == pytest.approx(30, abs=0.5)
+    assert "rail_min_v = 3.95\n" in out
+    assert "rail_max_v = 4.25\n" in out
+
+
+def test_dutystep_a_long_pulse_is_not_the_step(supplies, tmp_path, capsys):
+    # 95% before 5%: the step is the first 5% pulse, and the dip in the 95% phase before
+    # it is not judged
+    supplies.setenv("SIGNOFF_RANGE_FAST", "0")
+    period = 1e-6
+    duties = [0.5] * 6 + [0.95] * 4 + [0.05] * 4 + [0.5] * 2
+    dip = lambda t: np.where(np.abs(t - 7.5e-6) < 20e-9, 3.8, 4.2)
+    dutystep_raw(tmp_path / "dutystep.raw", period, duties, dip)
+    assert post.main(["post", "dutystep", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("step_us = ")[1].split()[0]) == pytest.approx(10, abs=0.01)
+    assert "rail_min_v = 4.2\n" in out
+
+
+def test_dutystep_without_a_step_or_without_pwm_fails(supplies, tmp_path):
+    supplies.setenv("SIGNOFF_RANGE_FAST", "1")
+    flat = lambda t: 0 * t + 4.2
+    dutystep_raw(tmp_path / "dutystep.raw", 250e-9, [0.5] * 12, flat)
+    assert post.main(["post", "dutystep", str(tmp_path)]) == 1
+    dutystep_raw(tmp_path / "dutystep.raw", 250e-9, [0.5] * 8 + [0.05] * 4, flat, with_pwm=False)
+    assert post.main(["post", "dutystep", str(tmp_path)]) == 1

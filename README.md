@@ -79,7 +79,7 @@ Figures from the sign-off run of signoff/ostler_gate.toml on commit 0c1c936 (`ma
 | rail droop over one high-side phase (V), own row | at most 0.08 | extracted | 0.060 | 0.048 | 0.048 | 0.071 |
 | rail of the efficiency run, fast range (V), own rows | 4.0 to 4.4 | extracted | 4.20 to 4.32 | 4.22 to 4.28 | 4.07 to 4.16 | 4.26 to 4.34 |
 
-The reference misses over mismatch, and with it the lockout and the rail. VREF of the untrimmed bandgap spreads by 76 mV (one standard deviation, uvlo alone at tt over 24 seeds), so over eight mismatch samples at each of ss_cold and ss_hot BGOOD rises at 3.85 to 4.85 V of VDDH, above the 4.5 V supply in seven of sixteen (lockout_mismatch); at 4.5 V and tt two of four samples started from an empty CBOOT miss every period after enable and a third holds its rail at 3.86 V (startup_missed_mismatch). The rail bench (fast range at 25% and 95%, low range at 95%), now run until the loop has walked from its preset and read over its last four periods, spans 4.112 to 4.404 V over ten mismatch samples at tt, so rail_max_mismatch misses, and in five samples the period means still spread by more than 60 mV (up to 78.3 mV, rail_settled_mismatch). These figures come from design runs of the circuit as committed, with the extracted core, and the sign-off run of commit dc10e34 printed the same; the mend is not in the circuit yet (design notes, reference and lockout over mismatch), and the four rows stand in signoff/pending. Before trim, at code 4, the dead time over twenty mismatch samples at tt is 2.37 to 2.94 ns, and the stretch row reads 2.25 ns at three sigma below its mean. The production trim absorbs that spread because it measures each part: it sweeps the eight codes at 27 C and keeps the code whose mean dead time is nearest 2.5 ns, and with steps of at most 0.34 ns a part anywhere in that spread ends within half a step of 2.5 ns at 27 C (from the step size, not a run); the four corners then give 1.92 to 3.14 ns after trim. The loop bench at tt keeps the rail within 4.151 to 4.321 V in the fast range and 4.131 to 4.367 V in the low range through the duty step, the RANGE change, EN off and on, and the 100 kHz tone, so both loop rows are met. Its limit cycle over the last six periods is 4 to 37 mV in the fast range; in the low range it is 18 mV after the duty step and 14 mV after the RANGE change, while the EN case (164 mV) and the tone (122 mV) end before the rail has settled. The startup runs start from an empty CBOOT with the hold, the rail samples and the OK latch where EN low leaves them; their rail figures are the worst over both ranges. At ff and 85 C (fast transistors, passives low, rows of the project's own) the rail reaches 90% in 1.94 to 3.33 us at 4.5 V and 1.94 to 4.31 us at 5.25 V, peaks at 4.09 to 4.38 V, and OK never rises below 3.5 V; the fast range at 5.25 V ends its 6 us run with its period means spread by 65 mV, so **startup_settled_ff_hot_high** is not met (signoff/pending); the other three runs spread by 23 to 40 mV. The highest rail after enable misses at tt in the low range only, where the rail keeps rising for three to four periods after the hold stops (design notes, start-up from the state that EN low leaves).
+The reference misses over mismatch, and with it the lockout and the rail. VREF of the untrimmed bandgap spreads by 76 mV (one standard deviation, uvlo alone at tt over 24 seeds), so over eight mismatch samples at each of ss_cold and ss_hot BGOOD rises at 3.85 to 4.85 V of VDDH, above the 4.5 V supply in seven of sixteen (lockout_mismatch); at 4.5 V and tt two of four samples started from an empty CBOOT miss every period after enable and a third holds its rail at 3.86 V (startup_missed_mismatch). The rail bench (fast range at 25% and 95%, low range at 95%), now run until the loop has walked from its preset and read over its last four periods, spans 4.112 to 4.404 V over ten mismatch samples at tt, so rail_max_mismatch misses, and in five samples the period means still spread by more than 60 mV (up to 78.3 mV, rail_settled_mismatch). These figures come from design runs of the circuit as committed, with the extracted core, and the sign-off run of commit dc10e34 printed the same; the mend is not in the circuit yet (design notes, reference and lockout over mismatch), and the four rows stand in signoff/pending. Before trim, at code 4, the dead time over twenty mismatch samples at tt is 2.37 to 2.94 ns, and the stretch row reads 2.25 ns at three sigma below its mean. The production trim absorbs that spread because it measures each part: it sweeps the eight codes at 27 C and keeps the code whose mean dead time is nearest 2.5 ns, and with steps of at most 0.34 ns a part anywhere in that spread ends within half a step of 2.5 ns at 27 C (from the step size, not a run); the four corners then give 1.92 to 3.14 ns after trim. The loop bench at tt keeps the rail within 4.151 to 4.321 V in the fast range and 4.131 to 4.367 V in the low range through the duty step, the RANGE change, EN off and on, and the 100 kHz tone, so both loop rows are met. In the dutystep bench (a start from an empty CBOOT, a settled phase at 50% duty, then 5%, 95% and 50% duty for eight periods each, at the four corners in both ranges) the rail from the first duty step on falls to 3.959 V at ss_hot in the fast range, because the loop keeps stepping its hold down through the 95% phase, and reaches 4.401 V at tt and 4.415 V at ff_cold in the low range, so **dutystep_rail_min** and **dutystep_rail_max** are not met (design run of the circuit as committed, extracted core; signoff/pending); in the other five runs it stays within 4.029 to 4.373 V. Its limit cycle over the last six periods is 4 to 37 mV in the fast range; in the low range it is 18 mV after the duty step and 14 mV after the RANGE change, while the EN case (164 mV) and the tone (122 mV) end before the rail has settled. The startup runs start from an empty CBOOT with the hold, the rail samples and the OK latch where EN low leaves them; their rail figures are the worst over both ranges. At ff and 85 C (fast transistors, passives low, rows of the project's own) the rail reaches 90% in 1.94 to 3.33 us at 4.5 V and 1.94 to 4.31 us at 5.25 V, peaks at 4.09 to 4.38 V, and OK never rises below 3.5 V; the fast range at 5.25 V ends its 6 us run with its period means spread by 65 mV, so **startup_settled_ff_hot_high** is not met (signoff/pending); the other three runs spread by 23 to 40 mV. The highest rail after enable misses at tt in the low range only, where the rail keeps rising for three to four periods after the hold stops (design notes, start-up from the state that EN low leaves).
 
 |Vgs| is the one locked row that the extracted circuit misses at every corner: the fast edges of small logic gates overshoot both rails through the next stage's gate-drain capacitance (design notes, logic overshoot against the gate limit). The power_stage configuration passes on its own: zero DRC errors in KLayout's and Magic's decks, an LVS match, area 34,170 um² (346 by 99 um) and a high-side on-resistance of 1.14 to 1.77 ohm over tt, ss_hot and ff_cold, in the run of signoff/power_stage.toml inside the same `.ci/run`. The timing model is not built, so its two rows have no value.
 
@@ -101,6 +101,7 @@ The sign-off runs every bench at the four corners of the locked limits (tt at 5.
 | missed after start | carrier periods that the switch node misses (as for bad cycles) from the first input period after its first rise to the end of an enable run from an empty CBOOT; a switch node that never rises after enable misses every period after it |
 | lockout | VDDH at which BGOOD rises through VDDH/2 while VDDH ramps from 3.8 to 5.3 V at 15 mV/us, EN rising at 1 us, uvlo with nonoverlap as its IBIAS load (bench/lockout.sp) |
 | rail over mismatch | lowest and highest rail over the last four periods of each rail bench run (fast range at 25% and 95%, low range at 95%, 2 us and 6 us from the steady-state preset), and the spread of those four period means, which shows whether the loop has settled |
+| rail after duty steps | lowest and highest rail from the first PWM pulse shorter than a quarter period to the end of a dutystep run (bench/dutystep.sp): EN rises at 100 ns with CBOOT empty and the hold, the rail samples and the OK latch where EN low leaves them, PWM runs at 50% from 200 ns for 19 periods (fast range) or 14 (low range), then at 5%, 95% and 50% for eight periods each; the run also prints the spread of the rail's means over the four periods before that step |
 
 The trim bench is a command (`python3 -m ostler.trim signoff`): it sweeps the eight codes at 27 C in each range, picks the code whose mean dead time is nearest 2.5 ns, and reruns that code and codes 0 and 7 at the corner's temperature. The chosen codes are 3 (fast) and 1 (low) at the slow corners, 3 and 1 at tt, and 6 and 4 at ff_cold. `make trim RANGE=fast` runs the same sweep at tt and writes build/trim/fast.code.
 
@@ -129,10 +130,12 @@ The runs add up to about 295 CPU-minutes against the 240 of the budget. The spec
 
 On commit 8cbf344, which adds the longer rail runs (2 and 6 us), the lockout bench (sixteen runs) and the startup bench over four samples at 4.5 V, the spec check of signoff/ostler_gate.toml took 45 minutes and `.ci/run` 47.5 minutes (343 CPU-minutes); that run ended with an error of the startup post script on the forced-set runs, mended in the commit after it, so it did not reach signoff/power_stage.toml. On commit dc10e34 the whole `.ci/run` took 42.9 minutes (303 CPU-minutes, user and system time from `time`), the spec check 39.7 minutes, and it ended with SIGNOFF OPEN for ostler_gate and SIGNOFF PASS for power_stage.
 
+The dutystep bench, added after that run, simulates 10.95 us (fast range) and 38.2 us (low range) a run; its eight runs took 10.6 minutes on eight cores in a design run, 68 CPU-minutes in all (user time from `time`), which the sign-off adds to the figures above.
+
 ### Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project before it reruns one check. tests/faults/clamp_to_vddh.patch returns the replica clamp of the PG pump to VDDH instead of SETPOINT, so PG is clamped near VDDH and the rail of the efficiency run must leave its window (fast_rail_max; 4.99 V at tt in a design run on the extracted core, commit b4773e0 with the patch). tests/faults/segments_strapped.patch straps segments 1 to 3 of the drawn power_stage to the gate tracks of segment 0, which LVS must refuse (signoff/power_stage.toml).
 
 ### Unit tests
 
-`python3 -m pytest tests` runs the tests of the raw-file reader, the measurements (known pulse trains for bad cycles, delay and dead time with the worst segment in either order, efficiency of known powers, rail extremes and droop), the stress script (a known maximum, overstress of either sign, drain and source told apart, the source taken from the bias with the diffusions named in either order, a bare M element refused, the worst run in either order, the choice of raw files, a missing node, a missing or garbled raw file), the post scripts (known waveforms for the fast, function and startup benches, a missing or garbled range, a missing supply or raw file) and the trim choice (unequal codes in both orders, an unknown range that writes nothing).
+`python3 -m pytest tests` runs the tests of the raw-file reader, the measurements (known pulse trains for bad cycles, delay and dead time with the worst segment in either order, efficiency of known powers, rail extremes and droop), the stress script (a known maximum, overstress of either sign, drain and source told apart, the source taken from the bias with the diffusions named in either order, a bare M element refused, the worst run in either order, the choice of raw files, a missing node, a missing or garbled raw file), the post scripts (known waveforms for the fast, function, startup and dutystep benches, the duty step found as the first short PWM pulse after long ones, a missing or garbled range, a missing supply or raw file) and the trim choice (unequal codes in both orders, an unknown range that writes nothing).
