@@ -97,7 +97,7 @@ Reference and lockout over mismatch (not mended yet)
    Attempt 5 shows that the stacked mirrors on their own gate node and the larger pair bring VREF's standard deviation to 6.9 mV, the lockout over mismatch to 4.13 to 4.30 V and the rail over mismatch to 4.129 to 4.356 V, and that the larger bandgap needs a start-up of its own: stacks whose inner nodes start from a defined level, an amplifier tail that does not depend on VGM, and a kick that ends when the core carries current rather than when VREF rises, so that BGOOD comes as early as in the committed circuit at every corner. The rows over mismatch stay in signoff/pending until then.
 
 Rail after duty steps at ss_hot (not mended yet)
-   The dutystep bench (bench/dutystep.sp) starts the whole circuit from an empty CBOOT with the hold and the latches where EN low leaves them, runs at 50% duty until the loop has settled (19 periods in the fast range, 14 in the low range), then at 5%, 95% and 50% duty for eight periods each. In its design run of the circuit as committed (extracted core, four corners, both ranges) the rail from the first duty step on stays within 4.029 to 4.415 V except at ss_hot in the fast range, where it falls to 3.959 V: through the 5% phase the hold falls from 1.78 to 1.67 V with the rail's lowest point in each period at 4.09 to 4.17 V, and through the 95% phase the hold keeps falling by 10 to 30 mV a period, to 1.50 V, while the rail falls by about 22 mV a period; the hold turns up only once the duty is back at 50%, and the rail reaches its lowest 0.5 us after that and is back at 4.0 V 1.0 us later. At ss_hot the rail settles only about 0.1 V above 4.0 V (4.04 to 4.09 V at its lowest in each of the four periods before the first step, which still rise), and the bootstrap switch restores only part of the droop in the short low phase of 95% duty; whether the loop's decisions at 95% duty (a low phase of about 12 ns against the 5 ns window of the divider from the rise of LON) follow the rail it samples has not been checked yet. The same runs read 4.401 V at tt and 4.415 V at ff_cold in the low range, above the 4.4 V limit; that cause is not analysed yet. No mend has been tried; both rows stand in signoff/pending.
+   The dutystep bench (bench/dutystep.sp) starts the whole circuit from an empty CBOOT with the hold and the latches where EN low leaves them, runs at 50% duty until the loop has settled (19 periods in the fast range, 14 in the low range), then at 5%, 95% and 50% duty for eight periods each. In its design run of the circuit as committed (extracted core, four corners, both ranges) the rail from the first duty step on stays within 4.029 to 4.415 V except at ss_hot in the fast range, where it falls to 3.959 V: through the 5% phase the hold falls from 1.78 to 1.67 V with the rail's lowest point in each period at 4.09 to 4.17 V, and through the 95% phase the hold keeps falling by 10 to 30 mV a period, to 1.50 V, while the rail falls by about 22 mV a period; the hold turns up only once the duty is back at 50%, and the rail reaches its lowest 0.5 us after that and is back at 4.0 V 1.0 us later. At ss_hot the rail settles only about 0.1 V above 4.0 V (4.04 to 4.09 V at its lowest in each of the four periods before the first step, which still rise), and the bootstrap switch restores only part of the droop in the short low phase of 95% duty; a rerun of the ss_hot case with the samples saved (whose loop took other steps and whose rail fell only to 4.03 V) shows why the loop keeps stepping down at 95% duty: the SW sample less the VSS sample (FSH less FRH), which each comparator subtracts from its tap, reads about -8 mV there against +15 mV at 50% duty, and through the divider (a tap is about 0.29 of the rail) that 23 mV moves every trip point by about 80 mV of rail, so the 4.30 V comparator reads above with the rail at 4.22 V at its sample. That the same deck took other loop steps when more nodes were saved also shows how close to its thresholds the loop decides there. The same runs read 4.401 V at tt and 4.415 V at ff_cold in the low range, above the 4.4 V limit; that cause is not analysed yet. No mend has been tried; both rows stand in signoff/pending.
 
 Rail loop
 ---------
