@@ -107,9 +107,10 @@ def bench_function(folder, vdd, vddl):
     print(f"rail_max_v = {high:.4g}")
 
 
-def last_periods(time, period, count):
-    """Start and stop of each of the last count whole periods of the run."""
-    start = time[-1] - count * period
+def last_periods(time, period, count, end=None):
+    """Start and stop of each of the last count whole periods of the run, or of those
+    that end at end."""
+    start = (time[-1] if end is None else end) - count * period
     if start < time[0]:
         raise PostError(f"the run is shorter than {count} periods")
     return [(start + k * period, start + (k + 1) * period) for k in range(count)]
@@ -158,10 +159,9 @@ def bench_dutystep(folder, vdd, vddl):
     data = load(folder, "dutystep.raw")
     time, case = data["time"], setting()
     rail = need(data, "xdut.bst") - need(data, "sw")
-    step = first_short_pulse(time, need(data, "pwm"), vddl, case["period"])
     period = case["period"]
-    means = np.array([measure.mean(time, rail, step - (k + 1) * period, step - k * period)
-                      for k in range(4)])
+    step = first_short_pulse(time, need(data, "pwm"), vddl, period)
+    means = period_means(time, rail, period, end=step)
     low, high = measure.rail(time, need(data, "xdut.bst"), need(data, "sw"), period, step)
     print(f"step_us = {step * 1e6:.4g}")
     print(f"settle_before_step_mv = {(means.max() - means.min()) * 1e3:.4g}")
@@ -196,10 +196,10 @@ def bench_rail(folder, vdd, vddl):
 OK_RAIL_MIN = 3.5
 
 
-def period_means(time, rail, period, count=4):
-    """Mean rail over each of the last count whole periods."""
-    return np.array([measure.mean(time, rail, begin, end)
-                     for begin, end in last_periods(time, period, count)])
+def period_means(time, rail, period, count=4, end=None):
+    """Mean rail over each of the last count whole periods (of the run, or up to end)."""
+    return np.array([measure.mean(time, rail, begin, stop)
+                     for begin, stop in last_periods(time, period, count, end)])
 
 
 def rail_rise_time(time, rail, start, final, fraction=0.9):
