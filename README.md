@@ -79,7 +79,7 @@ Figures from the sign-off run of signoff/ostler_gate.toml on commit 0c1c936 (`ma
 | rail droop over one high-side phase (V), own row | at most 0.08 | extracted | 0.060 | 0.048 | 0.048 | 0.071 |
 | rail of the efficiency run, fast range (V), own rows | 4.0 to 4.4 | extracted | 4.20 to 4.32 | 4.22 to 4.28 | 4.07 to 4.16 | 4.26 to 4.34 |
 
-The reference misses over mismatch, and with it the lockout and the rail. VREF of the untrimmed bandgap spreads by 76 mV (one standard deviation, uvlo alone at tt over 24 seeds), so over eight mismatch samples at each of ss_cold and ss_hot BGOOD rises at 3.85 to 4.85 V of VDDH, above the 4.5 V supply in seven of sixteen (lockout_mismatch); at 4.5 V and tt two of four samples started from an empty CBOOT miss every period after enable and a third holds its rail at 3.86 V (startup_missed_mismatch). The rail bench (fast range at 25% and 95%, low range at 95%), now run until the loop has walked from its preset and read over its last four periods, spans 4.112 to 4.404 V over ten mismatch samples at tt, so rail_max_mismatch misses, and in five samples the period means still spread by more than 60 mV (up to 78.3 mV, rail_settled_mismatch). These figures come from design runs of the circuit as committed, with the extracted core, and the sign-off run of commit dc10e34 printed the same; the mend is not in the circuit yet (design notes, reference and lockout over mismatch), and the four rows stand in signoff/pending. Before trim, at code 4, the dead time over twenty mismatch samples at tt is 2.37 to 2.94 ns, and the stretch row reads 2.25 ns at three sigma below its mean. The production trim absorbs that spread because it measures each part: it sweeps the eight codes at 27 C and keeps the code whose mean dead time is nearest 2.5 ns, and with steps of at most 0.34 ns a part anywhere in that spread ends within half a step of 2.5 ns at 27 C (from the step size, not a run); the four corners then give 1.92 to 3.14 ns after trim. The loop bench at tt keeps the rail within 4.151 to 4.321 V in the fast range and 4.131 to 4.367 V in the low range through the duty step, the RANGE change, EN off and on, and the 100 kHz tone, so both loop rows are met. In the dutystep bench (a start from an empty CBOOT, a settled phase at 50% duty, then 5%, 95% and 50% duty for eight periods each, at the four corners in both ranges) the rail from the first duty step on falls to 3.959 V at ss_hot in the fast range, because the loop keeps stepping its hold down through the 95% phase, and reaches 4.401 V at tt and 4.415 V at ff_cold in the low range, so **dutystep_rail_min** and **dutystep_rail_max** are not met (design run of the circuit as committed, extracted core; signoff/pending); in the other five runs it stays within 4.029 to 4.373 V. Its limit cycle over the last six periods is 4 to 37 mV in the fast range; in the low range it is 18 mV after the duty step and 14 mV after the RANGE change, while the EN case (164 mV) and the tone (122 mV) end before the rail has settled. The startup runs start from an empty CBOOT with the hold, the rail samples and the OK latch where EN low leaves them; their rail figures are the worst over both ranges. At ff and 85 C (fast transistors, passives low, rows of the project's own) the rail reaches 90% in 1.94 to 3.33 us at 4.5 V and 1.94 to 4.31 us at 5.25 V, peaks at 4.09 to 4.38 V, and OK never rises below 3.5 V; the fast range at 5.25 V ends its 6 us run with its period means spread by 65 mV, so **startup_settled_ff_hot_high** is not met (signoff/pending); the other three runs spread by 23 to 40 mV. The highest rail after enable misses at tt in the low range only, where the rail keeps rising for three to four periods after the hold stops (design notes, start-up from the state that EN low leaves).
+The reference misses over mismatch, and with it the lockout and the rail. VREF of the untrimmed bandgap spreads by 76 mV (one standard deviation, uvlo alone at tt over 24 seeds), so over eight mismatch samples at each of ss_cold and ss_hot BGOOD rises at 3.85 to 4.85 V of VDDH, above the 4.5 V supply in seven of sixteen (lockout_mismatch); at 4.5 V and tt two of four samples started from an empty CBOOT miss every period after enable and a third holds its rail at 3.86 V (startup_missed_mismatch). The rail bench (fast range at 25% and 95%, low range at 95%, read over the last four periods of runs of 2 us and 6 us from the steady-state preset) spans 4.112 to 4.404 V over ten mismatch samples at tt, so rail_max_mismatch misses; but five of those runs end with the rail still moving, their period means spread by 60 to 78.3 mV (rail_settled_mismatch), so 4.112 to 4.404 V is not the settled range. These figures come from design runs of the circuit as committed, with the extracted core, and the sign-off run of commit dc10e34 printed the same; the mend is not in the circuit yet (design notes, reference and lockout over mismatch), and the four rows stand in signoff/pending. Before trim, at code 4, the dead time over twenty mismatch samples at tt is 2.37 to 2.94 ns, and the stretch row reads 2.25 ns at three sigma below its mean. The production trim absorbs that spread because it measures each part: it sweeps the eight codes at 27 C and keeps the code whose mean dead time is nearest 2.5 ns, and with steps of at most 0.34 ns a part anywhere in that spread ends within half a step of 2.5 ns at 27 C (from the step size, not a run); the four corners then give 1.92 to 3.14 ns after trim. The loop bench at tt keeps the rail within 4.151 to 4.321 V in the fast range and 4.131 to 4.367 V in the low range through the duty step, the RANGE change, EN off and on, and the 100 kHz tone, so both loop rows are met. In the dutystep bench (a start from an empty CBOOT, a settled phase at 50% duty, then 5%, 95% and 50% duty for eight periods each, at the four corners in both ranges) the rail from the first duty step on falls to 3.959 V at ss_hot in the fast range, because the loop keeps stepping its hold down through the 95% phase, and reaches 4.401 V at tt and 4.415 V at ff_cold in the low range, so **dutystep_rail_min** and **dutystep_rail_max** are not met (design run of the circuit as committed, extracted core; signoff/pending); in the other five runs it stays within 4.029 to 4.373 V. Its limit cycle over the last six periods is 4 to 37 mV in the fast range; in the low range it is 18 mV after the duty step and 14 mV after the RANGE change, while the EN case (164 mV) and the tone (122 mV) end before the rail has settled. The startup runs start from an empty CBOOT with the hold, the rail samples and the OK latch where EN low leaves them; their rail figures are the worst over both ranges. At ff and 85 C (fast transistors, passives low, rows of the project's own) the rail reaches 90% in 1.94 to 3.33 us at 4.5 V and 1.94 to 4.31 us at 5.25 V, peaks at 4.09 to 4.38 V, and OK never rises below 3.5 V; the fast range at 5.25 V ends its 6 us run with its period means spread by 65 mV, so **startup_settled_ff_hot_high** is not met (signoff/pending); the other three runs spread by 23 to 40 mV. The highest rail after enable misses at tt in the low range only, where the rail keeps rising for three to four periods after the hold stops (design notes, start-up from the state that EN low leaves).
 
 |Vgs| is the one locked row that the extracted circuit misses at every corner: the fast edges of small logic gates overshoot both rails through the next stage's gate-drain capacitance (design notes, logic overshoot against the gate limit). The power_stage configuration passes on its own: zero DRC errors in KLayout's and Magic's decks, an LVS match, area 34,170 um² (346 by 99 um) and a high-side on-resistance of 1.14 to 1.77 ohm over tt, ss_hot and ff_cold, in the run of signoff/power_stage.toml inside the same `.ci/run`. The timing model is not built, so its two rows have no value.
 
