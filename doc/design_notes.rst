@@ -83,10 +83,10 @@ Current from the p-well junction model
 
    The cause was found later with the diode alone (p-well at SW, deep n-well at SW + 4.2 V, both swung 0 to 5 V at 1 and 4 MHz). The combined library's card gives ``rs = {900*1e-12}``, and ngspice divides rs by the area (3500), so the series resistance is about 2.6e-13 ohm. At 5 V the two terms of its current are near 2e13 and differ only in steps of 2^-8 A, so the current through the terminals jumps by 3.906 mA while the junction carries picoamperes (-1.95 mA on average at tt). A copy of the card with only rs changed shows it: 9e-10 reproduces the error, 9e-6 makes it 10^4 times smaller, and 900 (the value in the kit's ngspice folder) removes it. The same factor sits on ps2dn and the other well diodes of that file, and ps2dn shows the error as soon as VSS moves. The junctions of the drawn core will therefore use a diode model with the kit's parameters and rs = 900.
 
-Reference and lockout over mismatch (not mended yet)
-   With the kit's device mismatch on, VREF came out 1.074 to 1.363 V over eight samples, so the VDDH lockout, which compares a divider of VDDH with VREF, let BGOOD rise anywhere from below 3.8 V to 4.87 V, and at VDDH = 4.5 V two of four whole-circuit samples never left it; the rail loop's trip points, also VREF over a divider, move with it. The error amplifier of the bandgap has a 4 by 1 um pfet pair, about 6 mV of threshold mismatch each at the kit's 12 mV um, and its offset reaches VREF multiplied by R2/R1, about 10; by the kit's mismatch coefficients (an estimate, not a run) the 4 by 2 um mirror devices and R1 (0.35 by 17 um) add roughly 20 mV and 5 mV more. Operating points of uvlo alone at tt and 5 V over 24 seeds give a standard deviation of 76 mV. The lockout bench (bench/lockout.sp) over eight samples at ss_cold and at ss_hot gives 3.85 to 4.85 V, seven of sixteen above 4.5 V; the rail bench, now run until the loop has settled and read over its last four periods, and the startup bench at 4.5 V over mismatch samples give the figures in signoff/pending (design runs of the circuit as committed).
+Reference and lockout over mismatch
+   With the kit's device mismatch on, VREF came out 1.074 to 1.363 V over eight samples, so the VDDH lockout, which compares a divider of VDDH with VREF, let BGOOD rise anywhere from below 3.8 V to 4.87 V, and at VDDH = 4.5 V two of four whole-circuit samples never left it; the rail loop's trip points, also VREF over a divider, move with it. The error amplifier of the bandgap has a 4 by 1 um pfet pair, about 6 mV of threshold mismatch each at the kit's 12 mV um, and its offset reaches VREF multiplied by R2/R1, about 10; by the kit's mismatch coefficients (an estimate, not a run) the 4 by 2 um mirror devices and R1 (0.35 by 17 um) add roughly 20 mV and 5 mV more. Operating points of uvlo alone at tt and 5 V over 24 seeds give a standard deviation of 76 mV. Before the mend the lockout bench (bench/lockout.sp) over eight samples at ss_cold and at ss_hot gave 3.85 to 4.85 V, seven of sixteen above 4.5 V; the rail bench over ten samples at tt gave 4.112 to 4.404 V, with five of its runs ending while the rail still moved (period means spread by up to 78.3 mV); and the startup bench at 4.5 V over four samples missed all 23 periods after enable in two of them (design runs and the sign-off of commit ee83b6d).
 
-   Attempts at a mend, in design runs (uvlo alone, or the named bench with the extracted core); none is in the circuit:
+   Attempts at a mend, in design runs (uvlo alone, or the named bench with the extracted core); the first five were not kept:
 
    #. Amplifier pair 40 by 20 um over 6 by 20 um loads, Q1 at four times the branch current (delta VBE = VT ln 32, so the offset reaches VREF times about 6), mirrors 24 by 12 um, still on VPB: the bandgap loop's phase margin fell to -6 degrees at tt, from the 3.4 pF that the mirrors put on VPB.
    #. The same with MPD four branches wide and CC1 2 pF: 67 degrees, a standard deviation of 6.0 mV over 24 seeds, and the lockout over eight samples at ss_cold and ss_hot at 4.18 to 4.32 V; but the short-channel devices that VPB biases then followed a long-channel master and carried 34% more current at tt and 28% more at ff and -40 C, the preset of the hold rose from 1.64 to 1.98 V, and the startup bench at tt in the low range settled at 4.46 V and peaked at 4.49 V. R1 1.41 um wide against R2 0.35 um also made VREF fall 25 mV further below tt at ss and 85 C (uvlo alone), because the width of the poly moves with the transistor corner, and the function bench at ss_hot read 3.999 V in the fast range at 95% duty; with R1 and R2 both 0.69 um wide, which removes that term, it still read 3.982 V at 75% duty, with the larger VPB currents of this attempt.
@@ -94,10 +94,14 @@ Reference and lockout over mismatch (not mended yet)
    #. Each mirror branch as four 16 by 2 um devices in series, the area of one 16 by 8 um device with the short channels of the committed circuit: VREF over the corners within 5 mV of the committed circuit (1.1588 V at ff and 85 C), a standard deviation of 8.6 mV over 24 seeds, phase margin 71 to 73 degrees, and the function bench at ff_cold 4.185 to 4.375 V (4.183 to 4.374 V committed). The startup bench from an empty CBOOT still overshot: 4.503 V at tt and 4.577 V at ff_cold in the low range with the timer as committed, where BGOOD rises 41 mV before VREF has settled from its start-up overshoot, and 4.535 V at tt and 4.490 V at ff_cold (fast range) with the timer capacitor at 1 pF. VPB sits 14 to 16 mV lower than in the committed circuit at tt and at ff, -40 C, because MPD is a diode at a low drain voltage while the old master ran at VDDH less 0.65 V, so the devices that VPB biases carry about 10% more.
    #. Attempt 4 again, with the amplifier pair 40 by 20 um over 6 by 20 um loads, R1 and R2 0.69 um wide (61 and 330 um long), the diode stack four units wide fed by an 8 by 2 um nfet, MNG 1.8 um wide so that VPB sits within 0.2 mV of the committed circuit at tt and 5 V (7 to 12 mV off at ss and ff, -40 and 85 C), a 12 by 2 um tail and CC1 38 by 38 um (about 3 pF). Uvlo alone: VREF within 4 mV of the committed circuit at tt and at ss and ff at -40 and 85 C, a standard deviation of 6.9 mV over 24 seeds at tt and 5 V, and a phase margin of 56.5 to 59.8 degrees over the four corners (stability bench). With the start-up kick as committed (one 1 by 20 um device), the lockout bench over the sixteen samples gave 4.13 to 4.30 V, and the rail bench over the ten samples 4.129 to 4.356 V, with period means spreading by 6.4 to 62.1 mV (one sample above 60 mV). Startup bench: 4.396 V at tt in the low range (4.410 V committed), but at ff_cold the bandgap relaxed for about 5 us, VREF swinging between 0.87 and 1.50 V: the start-up kick drove VGM to 1.5 V before VREF rose, the amplifier then pulled VGM down to 0.6 V, where MNG, and through VPB the amplifier's own tail, almost stop, so VGM recovered at about 0.1 V/us while VREF fell until the start-up circuit fired again. SW started 1.75 us later than in the committed circuit, and the fast range at ff_cold ended its run with its period means spread by 72 mV (3.5 mV committed). With the kick through three 1 by 20 um devices in series the relaxation was gone at all six corners tried (uvlo alone, tt, ss and ff at -40 and 85 C), but BGOOD came 1.0 to 1.5 us later than in the committed circuit, and in the startup bench the fast range at ss_hot ended its 6 us run with the rail at 3.87 V and still rising (a spread of 186 mV against 26.6 mV committed), the post script found fewer than two input periods after the first rise of SW at ss_cold in the fast range, and the low range at ff_cold peaked at 4.417 V (4.397 V committed); at 4.5 V none of the four mismatch samples missed a period. Half the timer capacitor's area gave spreads of 70 and 53 mV at ss_hot and ss_cold in the fast range and a peak of 4.449 V at ff_cold in the low range. A lower preset in the low range (RPRL 30 or 20 um instead of 50 um) took the low-range peaks to 4.319 and 4.310 V at ff_cold and 4.365 and 4.354 V at tt, but with 30 um OK rose once below 3.5 V at ff_cold. With the kick through two such devices in series, a 18 by 2 um tail, the timer capacitor 13 um square and RPRL 40 um, the startup runs at the four corners in both ranges gave peaks of 4.195 to 4.404 V and spreads of 8 to 57 mV, but OK rose once below 3.5 V at ss_cold in the fast range (startup_ok_early), and these runs started from an operating point in which the inner nodes of the stacks, which float while EN is low, sat low: the same circuit netlisted from a drawn schematic, whose operating point left VREF at 0.39 V and the inner nodes high, overshot to 2.1 V at tt in uvlo alone, because the stacks then carry full current as soon as VPG falls. Over 16 seeds (uvlo alone, tt, 5 V) the stacks of four 16 by 2 um devices gave 6.8 mV, four 4 by 2 um devices 7.3 mV, a 20 by 10 um pair 9.2 mV, and single 4 by 2 um mirrors on VPB as committed, with the 40 by 20 um pair, 25.7 mV, though that circuit started cleanly at all six corners. Tried in uvlo alone and not taken further: a 24 or 36 um tail (VREF 7 to 16 mV higher, start-up overshoot, and with 36 um VREF latched at VDDH at 85 C), an nfet diode on VGM during the kick (at 16 and 32 um it held VGM below the level at which VREF ends the kick), a resistor as the tail (overshoot to 1.5 to 2.1 V) and a resistor beside the tail transistor (VREF still dipped to 0.91 V at ff, -40 C, and moved by up to 9 mV).
 
-   Attempt 5 shows that the stacked mirrors on their own gate node and the larger pair bring VREF's standard deviation to 6.9 mV, the lockout over mismatch to 4.13 to 4.30 V and the rail over mismatch to 4.129 to 4.356 V, and that the larger bandgap needs a start-up of its own: stacks whose inner nodes start from a defined level, an amplifier tail that does not depend on VGM, and a kick that ends when the core carries current rather than when VREF rises, so that BGOOD comes as early as in the committed circuit at every corner. The rows over mismatch stay in signoff/pending until then.
+   #. Kept: attempt 5's bandgap with the set that started best there (two 1 by 20 um kick devices in series, an 18 by 2 um tail, R2 0.69 by 328.2 um, the timer capacitor 13 um square, RPRL 40 um), with the two things its start lacked. Each inner node of the four stacks has a 1 by 0.5 um nfet to VSS that ENB turns on, so every stack leaves EN low empty, whatever the netlist's order and whatever leakage did while EN was low. Two 1 by 20 um pfets in series from VDDH to the amplifier's tail, on while EN is high, give the tail a floor of 6.1 to 7.3 uA (operating points at ss, -40 C, tt and ff, 85 C, with the tail node at 2.8 V) that does not depend on VGM, so the amplifier keeps its tail when VGM, and VPB with it, falls after the kick. Uvlo alone, EN stepped with VDDH up (tt at 5 V; ss at -40 and 85 C at 4.5 V; ff at -40 and 85 C at 5.25 V and at 85 C at 4.5 V): VREF rises once at every corner, to at most 1.248 V (ff, 85 C, 5.25 V; 1.299 V before, at ff, -40 C), does not fall back below 1.0 V once past it, and BGOOD rises 1.46 to 2.52 us after EN (1.29 to 1.92 us before); VREF ends within -2 to +7 mV of the circuit before the mend at the four locked corners and 15 to 17 mV higher at ff and 85 C; its standard deviation over 24 seeds at tt and 5 V is 10.6 mV. Without the tail floor VREF fell back to 0.92 V at ff, -40 C after first passing 1.0 V. The drawn schematic netlists to the same devices as the patched netlist of the design runs and starts the same at all six corners. Spec check of the drawn circuit (design run in a scratch copy, extracted core): lockout_mismatch 3.86 to 4.34 V, startup_missed_mismatch 0 in all four samples, phase margin 54.3 to 60.1 degrees, every locked row met except soa_vgs (6.12 V) as before; rail over mismatch 4.101 to 4.401 V with three of ten runs ending while the rail still moves (70.4 to 74.0 mV), so rail_max_mismatch misses by 1 mV in one sample, in the low range, which reaches 4.41 V at tt without mismatch too. A spec check of the same devices in another netlist order, hence other mismatch samples, gave 4.118 to 4.335 V and 55.5 mV at most.
 
-Rail after duty steps at ss_hot (not mended yet)
-   The dutystep bench (bench/dutystep.sp) starts the whole circuit from an empty CBOOT with the hold and the latches where EN low leaves them, runs at 50% duty until the loop has settled (19 periods in the fast range, 14 in the low range), then at 5%, 95% and 50% duty for eight periods each. In its design run of the circuit as committed (extracted core, four corners, both ranges) the rail from the first duty step on stays within 4.029 to 4.415 V except at ss_hot in the fast range, where it falls to 3.959 V: through the 5% phase the hold falls from 1.78 to 1.67 V with the rail's lowest point in each period at 4.09 to 4.17 V, and through the 95% phase the hold keeps falling by 10 to 30 mV a period, to 1.50 V, while the rail falls by about 22 mV a period; the hold turns up only once the duty is back at 50%, and the rail reaches its lowest 0.5 us after that and is back at 4.0 V 1.0 us later. At ss_hot the rail settles only about 0.1 V above 4.0 V (4.04 to 4.09 V at its lowest in each of the four periods before the first step, which still rise), and the bootstrap switch restores only part of the droop in the short low phase of 95% duty; a rerun of the ss_hot case with the samples saved (whose loop took other steps and whose rail fell only to 4.03 V) shows why the loop keeps stepping down at 95% duty: the SW sample less the VSS sample (FSH less FRH), which each comparator subtracts from its tap, reads about -8 mV there against +15 mV at 50% duty, and through the divider (a tap is about 0.29 of the rail) that 23 mV moves every trip point by about 80 mV of rail, so the 4.30 V comparator reads above with the rail at 4.22 V at its sample. That the same deck took other loop steps when more nodes were saved also shows how close to its thresholds the loop decides there. The same runs read 4.401 V at tt and 4.415 V at ff_cold in the low range, above the 4.4 V limit; that cause is not analysed yet. No mend has been tried; both rows stand in signoff/pending.
+   What the mend costs: VPB, which biases the comparators, followers and pumps of the rail loop, now comes from MPD at MNG's current rather than from single mirrors inside the loop; with MNG 1.8 um it sits within 2 mV of its former value at tt, 9 mV lower at ff, -40 C and 8 to 11 mV higher at ss (uvlo alone). In the same spec check the startup bench then peaks at 4.396 V (fast range) and 4.480 V (low range) at ff_cold (4.339 and 4.397 V before), at 4.440 and 4.542 V at ff, 85 C, 5.25 V, a case no row judges (at most 4.38 V before), and the fast range at ff, 85 C, 5.25 V ends its run with a spread of 73.6 mV (65.0 mV before); the dutystep bench reaches 4.450 V at ff_cold in the low range (4.415 V before). The low-range rail at ff_cold moves by tens of millivolts with small changes: single reruns of that case, 16 us from enable, ended at 4.364 V before the mend and at 4.428 V with it, 4.396 V with the timer capacitor back at 16 um, 4.493 V with RPRL back at 50 um, 4.402 V with both and 4.463 V without the tail floor. With the timer capacitor at 16 um OK also rose once below 3.5 V at ff_cold in the fast range. MNG 1.5 um (VPB 25 mV higher at tt and 32 to 40 mV higher at ss) brought ff_cold to 4.331 and 4.421 V, the spread at ff, 85 C, 5.25 V to 31.7 mV and the dutystep bench at ff_cold to 4.395 V, but the fast range at ss_cold and ss_hot then ended its start with spreads of 75.6 and 62.8 mV, the rail at ss_hot still rising at 3.96 V, where startup_settled holds with 1.8 um; so 1.8 um is kept, and startup_peak, startup_settled_ff_hot_high and dutystep_rail_max stand in signoff/pending with their new figures. A master for VPB that copied the old operating point (a 4 by 2 um pfet on VPB at a high drain voltage into an nfet mirror that feeds the diode stack) put VPB 24 to 39 mV high at ff, because the mirror's two drains sit 2.5 V apart, and VREF overshot to 1.47 to 1.67 V at ff; it was not taken further.
+
+   The ron bench read 172 ohm at ss_hot with the mended reference: it took the OK latch from the operating point, which, in the sign-off's compatibility mode, now left it clear, so the high side never turned on. It presets the rail loop and the OK latch as the switching decks do and reads 2.00 ohm.
+
+Rail after duty steps at ss_hot
+   The dutystep bench (bench/dutystep.sp) starts the whole circuit from an empty CBOOT with the hold and the latches where EN low leaves them, runs at 50% duty until the loop has settled (19 periods in the fast range, 14 in the low range), then at 5%, 95% and 50% duty for eight periods each. In its design run of the circuit before the mend of the reference (extracted core, four corners, both ranges) the rail from the first duty step on stays within 4.029 to 4.415 V except at ss_hot in the fast range, where it falls to 3.959 V: through the 5% phase the hold falls from 1.78 to 1.67 V with the rail's lowest point in each period at 4.09 to 4.17 V, and through the 95% phase the hold keeps falling by 10 to 30 mV a period, to 1.50 V, while the rail falls by about 22 mV a period; the hold turns up only once the duty is back at 50%, and the rail reaches its lowest 0.5 us after that and is back at 4.0 V 1.0 us later. At ss_hot the rail settles only about 0.1 V above 4.0 V (4.04 to 4.09 V at its lowest in each of the four periods before the first step, which still rise), and the bootstrap switch restores only part of the droop in the short low phase of 95% duty; a rerun of the ss_hot case with the samples saved (whose loop took other steps and whose rail fell only to 4.03 V) shows why the loop keeps stepping down at 95% duty: the SW sample less the VSS sample (FSH less FRH), which each comparator subtracts from its tap, reads about -8 mV there against +15 mV at 50% duty, and through the divider (a tap is about 0.29 of the rail) that 23 mV moves every trip point by about 80 mV of rail, so the 4.30 V comparator reads above with the rail at 4.22 V at its sample. That the same deck took other loop steps when more nodes were saved also shows how close to its thresholds the loop decides there. The same runs read 4.401 V at tt and 4.415 V at ff_cold in the low range, above the 4.4 V limit; that cause is not analysed yet. No mend of the sampling has been tried. With the mended reference (reference and lockout over mismatch), whose VREF at ss_hot sits 7 mV higher, the lowest rail at ss_hot in the fast range is 4.017 V, so dutystep_rail_min is met, by 17 mV and with the loop still stepping down through the 95% phase; the low range reads 4.412 V at tt and 4.450 V at ff_cold, and dutystep_rail_max stands in signoff/pending (spec check of the circuit with the mended reference, design run).
 
 Rail loop
 ---------

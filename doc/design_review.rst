@@ -161,14 +161,14 @@ The plan was reviewed twice before and during the first cut, by reading the spec
      - Enable from EN low's state: at ff, 85 C, no preset and OK set unsampled; elsewhere the rail overshoots 4.4 V.
      - serious
      - PTAT preset, cleared holds, lifted SETPOINT, latched large packets (design notes).
-     - startup bench; startup_peak pending (4.41 V).
+     - startup bench; startup_peak pending (4.48 V with the mended reference).
    * - RL-5
      - Mismatch moved VREF by up to 13%; the lockout rose at 3.8 to 4.9 V.
      - serious
-     - Not mended; attempts in the design notes (reference and lockout over mismatch).
-     - lockout, rail and startup benches over mismatch; pending.
+     - Stacked mirrors on their own gate, larger pair, empty stacks and a tail floor at enable; 10.6 mV (design notes).
+     - lockout 3.86 to 4.34 V; rail_max_mismatch 4.401 V pending.
    * - RL-6
      - At ss_hot a 5% to 95% duty step after a settled start took the rail to 3.96 V.
      - moderate
-     - Not mended; figures in the design notes (rail after duty steps at ss_hot).
-     - dutystep bench; pending.
+     - Sampling not mended; 4.017 V with the mended reference (design notes, rail after duty steps at ss_hot).
+     - dutystep bench; dutystep_rail_min met.

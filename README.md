@@ -46,40 +46,40 @@ The project needs `signoff`, the sign-off tool of this workplace, besides ngspic
 | nonoverlap | cross-coupled NOR pair with a current-starved delay cell in each feedback path, starved from IBIAS by an always-on leg of eight units, the three trim bits (4, 2, 1 units) and one fast-range unit; a low-side delay matched to the floating path; low-side pre-drivers (LIN1 held off in the low range); LON once LG0 is near VDDH |
 | hs_driver | edge pulses on HI, gated by OK (and by RANGE for segments 1 to 3); three cascoded set and reset channels into 10 kohm floating loads, each node clamped to BST; reset-preferring NOR latches; a floating supply detector that keeps the pre-drivers off below about 2.1 V of rail; CBOOT of 160 cap_mim_m3_1 cells with 80 cap_mim_m3_2 cells stacked over them (435 pF); the PG pump, a 1.35 pF capacitor driven from LON through a 10 um pull-up so that PG rises in about 2 ns; the replica clamp, two diode-connected 80 um nfets from PG to SETPOINT behind a switch that PE turns on ahead of the pump edge; outside the pump pulse PG held at the lower of VDDH and BST |
 | power_stage | four segments of 325 um high-side and 275 um low-side nfet_g5v0d10v5 (L 0.5 um), gates strapped as segment 0 (HG0, LG0) and segments 1 to 3 (HG1, LG1); last inverters with gate pull-downs; the 800 um bootstrap switch from VDDH to BST; 31 pF of PVDD decoupling; drawn in Magic, 346 by 99 um |
-| uvlo | PNP bandgap with start-up (VREF 1.2 V, 2 pF), 10 uA IBIAS, BGOOD after a settling delay and above a VDDH lockout (4.3 V rising, 4.1 V falling); a 5 kohm divider across the CBOOT plates that conducts only in a 5 ns window from the rise of LON, with taps for 3.5, 3.7, 4.20, 4.25 and 4.30 V of rail; SW through a pfet follower, a matched follower of VSS, and VREF through 3.7 kohm so that its hold takes the same switch charge, all sampled with the taps onto 0.2 pF holds about 1 ns after the divider starts; five comparators that subtract the sampled SW; the OK latch (set at 3.7 V, cleared at 3.5 V); three decision latches; a 2.9 ns step pulse that moves a 1 pF hold capacitor by a small packet, or a larger one beyond 50 mV once a latch has seen the first sample above 4.20 V; while BGOOD is low (EN low or the bandgap not yet settled), a preset of the hold to a PNP base-emitter voltage plus a PTAT drop (about 1.55 V at -40 C to 1.73 V at 85 C, 0.07 V more in the low range), the tap and SW holds cleared and the reference hold following VREF, so that OK and the loop's first decisions come from real samples, and SETPOINT lifted; and a pfet follower from the hold capacitor to SETPOINT with 20 pF |
+| uvlo | PNP bandgap with stacked mirrors and start-up (VREF 1.2 V, 2 pF, 10.6 mV one standard deviation over mismatch), 10 uA IBIAS, BGOOD after a settling delay and above a VDDH lockout (4.3 V rising, 4.1 V falling); a 5 kohm divider across the CBOOT plates that conducts only in a 5 ns window from the rise of LON, with taps for 3.5, 3.7, 4.20, 4.25 and 4.30 V of rail; SW through a pfet follower, a matched follower of VSS, and VREF through 3.7 kohm so that its hold takes the same switch charge, all sampled with the taps onto 0.2 pF holds about 1 ns after the divider starts; five comparators that subtract the sampled SW; the OK latch (set at 3.7 V, cleared at 3.5 V); three decision latches; a 2.9 ns step pulse that moves a 1 pF hold capacitor by a small packet, or a larger one beyond 50 mV once a latch has seen the first sample above 4.20 V; while BGOOD is low (EN low or the bandgap not yet settled), a preset of the hold to a PNP base-emitter voltage plus a PTAT drop (about 1.55 V at -40 C to 1.73 V at 85 C, 0.06 V more in the low range), the tap and SW holds cleared and the reference hold following VREF, so that OK and the loop's first decisions come from real samples, and SETPOINT lifted; and a pfet follower from the hold capacitor to SETPOINT with 20 pF |
 
 The five cells are xschem schematics in xschem/, each with its symbol, drawn with wires and the reason for each size beside its device; `make netlists` netlists them into build/netlist. The top level netlist/ostler_gate.spice instantiates the cells and carries the wire loads between them and the junctions of the deep n-well at BST. power_stage is drawn by one Magic script, layout/power_stage.tcl (`make layout`): four equal segments side by side, each high-side device above its low-side device, the high-side devices in a deep n-well of their own at PVDD inside a substrate ring, the high-side last stages alone in a deep n-well at BST, the high-side gate pull-downs in a deep n-well of their own at PVDD with their p-well at SW, the bootstrap switch on the edge of the high-side well and the PVDD decoupling stacked over the pull-down resistors (doc/power_stage_layout.png, written by doc/power_stage_layout.py). Every whole-circuit bench simulates its extracted netlist (capacitance only), and signoff/power_stage.toml judges its DRC, LVS, area and high-side on-resistance on its own.
 
 ## Results
 
-Figures from the sign-off run of signoff/ostler_gate.toml on commit 0c1c936 (`make test` inside `.ci/run` on a fresh clone, eight cores, empty HOME). Every whole-circuit bench simulates power_stage from its extracted layout (capacitance only) and the other four cells from their schematics with estimated wire loads, so each figure below is marked extracted where the power stage is in the bench and schematic where it is not. Rows in bold are not met and stand in signoff/pending. The function and soa figures are the worst over both ranges and the duties of each row, and the startup figures the worst over both ranges.
+Figures from the spec check of the sign-off (`signoff run signoff/ostler_gate.toml --only spec`, eight cores) on the circuit of the commit that mended the reference over mismatch, run in a scratch copy of the project with the schematics' netlists before that commit was made. Every whole-circuit bench simulates power_stage from its extracted layout (capacitance only) and the other four cells from their schematics with estimated wire loads, so each figure below is marked extracted where the power stage is in the bench and schematic where it is not. Rows in bold are not met and stand in signoff/pending. The function and soa figures are the worst over both ranges and the duties of each row, and the startup figures the worst over both ranges.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| efficiency, fast range (%) | at least 85 | extracted | 93.8 | 94.4 | 93.3 | 94.2 |
-| efficiency, low range (%) | at least 85 | extracted | 91.2 | 92.5 | 90.6 | 91.1 |
-| driver loss, fast range (mW) | at most 10 at tt | extracted | 2.02 | 1.42 | 1.66 | 2.12 |
+| efficiency, fast range (%) | at least 85 | extracted | 93.3 | 94.2 | 93.0 | 93.9 |
+| efficiency, low range (%) | at least 85 | extracted | 90.1 | 91.7 | 90.1 | 90.6 |
+| driver loss, fast range (mW) | at most 10 at tt | extracted | 2.27 | | | |
 | bad cycles, both ranges, 5% to 95% duty | 0 | extracted | 0 | 0 | 0 | 0 |
 | falls of OK in the same runs | 0 | extracted | 0 | 0 | 0 | 0 |
-| floating rail, lowest (V) | at least 4.0 | extracted | 4.160 | 4.190 | 4.038 | 4.183 |
-| floating rail, highest (V) | at most 4.4 | extracted | 4.327 | 4.318 | 4.200 | 4.374 |
-| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | extracted | **6.08** | **6.09** | **6.11** | **6.06** |
-| largest \|Vgd\| at 5.25 V (V) | at most 10.5 | extracted | 8.04 | 7.19 | 7.02 | 8.65 |
-| largest \|Vds\| at 5.25 V (V) | at most 10.5 | extracted | 7.87 | 7.49 | 6.92 | 8.48 |
-| dead time after trim (ns) | 1.0 to 4.0 | extracted | 2.44 to 2.66 | 1.92 to 2.86 | 2.25 to 3.14 | 2.22 to 2.59 |
-| delay, fast range (ns) | at most 15 | extracted | 6.10 | 6.39 | 7.45 | 5.27 |
-| rail at 90% after enable (us) | at most 10 | extracted | 3.32 | 4.33 | 4.33 | 3.32 |
-| spread of the settled rail after enable (mV), own row | at most 60 | extracted | 22.7 | 22.5 | 26.6 | 8.2 |
-| **highest rail after enable (V), own row** | at most 4.4 | extracted | **4.410** | 4.321 | 4.229 | 4.397 |
+| floating rail, lowest (V) | at least 4.0 | extracted | 4.160 | 4.190 | 4.036 | 4.183 |
+| floating rail, highest (V) | at most 4.4 | extracted | 4.321 | 4.323 | 4.202 | 4.360 |
+| **largest \|Vgs\| at 5.25 V (V)** | at most 5.5 | extracted | **6.09** | **6.07** | **6.12** | **6.07** |
+| largest \|Vgd\| at 5.25 V (V) | at most 10.5 | extracted | 6.52 | 7.51 | 6.56 | 8.04 |
+| largest \|Vds\| at 5.25 V (V) | at most 10.5 | extracted | 6.94 | 7.47 | 6.86 | 7.83 |
+| dead time after trim (ns) | 1.0 to 4.0 | extracted | 2.46 to 2.65 | 1.94 to 2.84 | 2.26 to 3.11 | 2.25 to 2.59 |
+| delay, fast range (ns) | at most 15 | extracted | 6.11 | 6.40 | 7.48 | 5.26 |
+| rail at 90% after enable (us) | at most 10 | extracted | 4.32 | 4.33 | 4.35 | 3.31 |
+| spread of the settled rail after enable (mV), own row | at most 60 | extracted | 12.5 | 39.0 | 42.4 | 56.3 |
+| **highest rail after enable (V), own row** | at most 4.4 | extracted | **4.411** | 4.252 | 4.192 | **4.480** |
 | rises of OK with the rail below 3.5 V, own row | 0 | extracted | 0 | 0 | 0 | 0 |
 | both devices of a segment on at enable (ns) | 0 | extracted | 0 | 0 | 0 | 0 |
-| switch node follows after a slow ramp (us) | at most 20 | extracted | 5.51 | 6.01 | 6.01 | 5.26 |
-| phase margin, bandgap and IBIAS loops (deg) | at least 45 | schematic | 75.7 | 76.6 | 77.0 | 73.8 |
-| high-side on-resistance (ohm), stretch | at most 4 at ss_hot | extracted | | | 1.77 | |
-| rail droop over one high-side phase (V), own row | at most 0.08 | extracted | 0.060 | 0.048 | 0.048 | 0.071 |
-| rail of the efficiency run, fast range (V), own rows | 4.0 to 4.4 | extracted | 4.20 to 4.32 | 4.22 to 4.28 | 4.07 to 4.16 | 4.26 to 4.34 |
+| switch node follows after a slow ramp (us) | at most 20 | extracted | 6.26 | 7.26 | 7.26 | 5.51 |
+| phase margin, bandgap and IBIAS loops (deg) | at least 45 | schematic | 59.8 | 56.2 | 60.1 | 54.3 |
+| high-side on-resistance (ohm), stretch | at most 4 at ss_hot | extracted | | | 2.00 | |
+| rail droop over one high-side phase (V), own row | at most 0.08 | extracted | 0.059 | 0.048 | 0.048 | 0.070 |
+| rail of the efficiency run, fast range (V), own rows | 4.0 to 4.4 | extracted | 4.20 to 4.33 | 4.22 to 4.28 | 4.08 to 4.19 | 4.25 to 4.34 |
 
-The reference misses over mismatch, and with it the lockout and the rail. VREF of the untrimmed bandgap spreads by 76 mV (one standard deviation, uvlo alone at tt over 24 seeds), so over eight mismatch samples at each of ss_cold and ss_hot BGOOD rises at 3.85 to 4.85 V of VDDH, above the 4.5 V supply in seven of sixteen (lockout_mismatch); at 4.5 V and tt two of four samples started from an empty CBOOT miss every period after enable and a third holds its rail at 3.86 V (startup_missed_mismatch). The rail bench (fast range at 25% and 95%, low range at 95%, read over the last four periods of runs of 2 us and 6 us from the steady-state preset) spans 4.112 to 4.404 V over ten mismatch samples at tt, so rail_max_mismatch misses; but five of those runs end with the rail still moving, their period means spread by 60 to 78.3 mV (rail_settled_mismatch), so 4.112 to 4.404 V is not the settled range. These figures come from design runs of the circuit as committed, with the extracted core, and the sign-off run of commit dc10e34 printed the same; the mend is not in the circuit yet (design notes, reference and lockout over mismatch), and the four rows stand in signoff/pending. Before trim, at code 4, the dead time over twenty mismatch samples at tt is 2.37 to 2.94 ns, and the stretch row reads 2.25 ns at three sigma below its mean. The production trim absorbs that spread because it measures each part: it sweeps the eight codes at 27 C and keeps the code whose mean dead time is nearest 2.5 ns, and with steps of at most 0.34 ns a part anywhere in that spread ends within half a step of 2.5 ns at 27 C (from the step size, not a run); the four corners then give 1.92 to 3.14 ns after trim. The loop bench at tt keeps the rail within 4.151 to 4.321 V in the fast range and 4.131 to 4.367 V in the low range through the duty step, the RANGE change, EN off and on, and the 100 kHz tone, so both loop rows are met. In the dutystep bench (a start from an empty CBOOT, a settled phase at 50% duty, then 5%, 95% and 50% duty for eight periods each, at the four corners in both ranges) the rail from the first duty step on falls to 3.959 V at ss_hot in the fast range, because the loop keeps stepping its hold down through the 95% phase, and reaches 4.401 V at tt and 4.415 V at ff_cold in the low range, so **dutystep_rail_min** and **dutystep_rail_max** are not met (design run of the circuit as committed, extracted core; signoff/pending); in the other five runs it stays within 4.029 to 4.373 V. Its limit cycle over the last six periods is 4 to 37 mV in the fast range; in the low range it is 18 mV after the duty step and 14 mV after the RANGE change, while the EN case (164 mV) and the tone (122 mV) end before the rail has settled. The startup runs start from an empty CBOOT with the hold, the rail samples and the OK latch where EN low leaves them; their rail figures are the worst over both ranges. At ff and 85 C (fast transistors, passives low, rows of the project's own) the rail reaches 90% in 1.94 to 3.33 us at 4.5 V and 1.94 to 4.31 us at 5.25 V, peaks at 4.09 to 4.38 V, and OK never rises below 3.5 V; the fast range at 5.25 V ends its 6 us run with its period means spread by 65 mV, so **startup_settled_ff_hot_high** is not met (signoff/pending); the other three runs spread by 23 to 40 mV. The highest rail after enable misses at tt in the low range only, where the rail keeps rising for three to four periods after the hold stops (design notes, start-up from the state that EN low leaves).
+The reference holds over mismatch, and with it the lockout and the start at 4.5 V. The bandgap's mirrors are stacks of four 16 by 2 um devices on a gate node of their own, its error amplifier has a 40 by 20 um pair, and Q1 runs at four times the branch current, so VREF's standard deviation is 10.6 mV (uvlo alone at tt and 5 V over 24 seeds; 76 mV before the mend). Over eight mismatch samples at each of ss_cold and ss_hot BGOOD rises at 3.86 to 4.34 V of VDDH (lockout_mismatch), and at 4.5 V and tt none of four samples started from an empty CBOOT misses a period (startup_missed_mismatch). The rail over mismatch still misses: the rail bench (fast range at 25% and 95%, low range at 95%, read over the last four periods of runs of 2 us and 6 us from the steady-state preset) spans 4.101 to 4.401 V over ten samples at tt (rail_max_mismatch), and three of those runs, all in the low range or the fast range at 95%, end with the rail still moving, their period means spread by 70.4 to 74.0 mV (rail_settled_mismatch), so 4.101 to 4.401 V is not the settled range; the low-range rail reaches 4.41 V at tt without mismatch as well (startup and dutystep benches). The mend moved the start-up from an empty CBOOT at ff_cold: the rail peaks at 4.396 V in the fast range and 4.480 V in the low range there (4.339 and 4.397 V before), and the fast range at ff, 85 C, 5.25 V ends its run with its period means spread by 73.6 mV (65.0 mV before), so startup_peak and startup_settled_ff_hot_high miss by more than before (design notes, reference and lockout over mismatch). Before trim, at code 4, the dead time over twenty mismatch samples at tt is 2.37 to 2.94 ns, and the stretch row reads 2.25 ns at three sigma below its mean. The production trim absorbs that spread because it measures each part: it sweeps the eight codes at 27 C and keeps the code whose mean dead time is nearest 2.5 ns, and with steps of at most 0.34 ns a part anywhere in that spread ends within half a step of 2.5 ns at 27 C (from the step size, not a run); the four corners then give 1.92 to 3.14 ns after trim. The loop bench at tt keeps the rail within 4.149 to 4.330 V in the fast range and 4.131 to 4.388 V in the low range through the duty step, the RANGE change, EN off and on, and the 100 kHz tone, so both loop rows are met. In the dutystep bench (a start from an empty CBOOT, a settled phase at 50% duty, then 5%, 95% and 50% duty for eight periods each, at the four corners in both ranges) the rail from the first duty step on stays within 4.017 to 4.388 V except in the low range at tt (4.412 V) and ff_cold (4.450 V), so dutystep_rail_min is met and **dutystep_rail_max** is not (signoff/pending); the lowest, 4.017 V at ss_hot in the fast range, was 3.959 V before the mend of the reference, which raised VREF at ss_hot by 7 mV, and the loop there still steps its hold down through the 95% phase (design notes, rail after duty steps at ss_hot). In the loop bench the limit cycle over the last six periods is 4.0 to 28.2 mV in the fast range; in the low range it is 6.1 mV after the duty step and 13.9 mV after the RANGE change, while the EN case (161.7 mV) and the tone (135.1 mV) end before the rail has settled. The startup runs start from an empty CBOOT with the hold, the rail samples and the OK latch where EN low leaves them; their rail figures are the worst over both ranges. At ff and 85 C (fast transistors, passives low, rows of the project's own) the rail reaches 90% in 1.97 to 3.33 us at 4.5 V and 1.69 to 3.32 us at 5.25 V and OK never rises below 3.5 V, but at 5.25 V the rail peaks at 4.440 V in the fast range and 4.542 V in the low range (4.235 and 4.304 V at 4.5 V; 4.09 to 4.38 V before the mend of the reference), a case that no row judges, and the fast range ends its 6 us run with its period means spread by 73.6 mV, so **startup_settled_ff_hot_high** is not met (signoff/pending); the other three runs spread by 21.9 to 59.4 mV. The highest rail after enable misses at tt (4.411 V) and at ff_cold (4.480 V) in the low range, where the rail keeps rising for three to four periods after the hold stops (design notes, start-up from the state that EN low leaves).
 
 |Vgs| is the one locked row that the extracted circuit misses at every corner: the fast edges of small logic gates overshoot both rails through the next stage's gate-drain capacitance (design notes, logic overshoot against the gate limit). The power_stage configuration passes on its own: zero DRC errors in KLayout's and Magic's decks, an LVS match, area 34,170 um² (346 by 99 um) and a high-side on-resistance of 1.14 to 1.77 ohm over tt, ss_hot and ff_cold, in the run of signoff/power_stage.toml inside the same `.ci/run`. The timing model is not built, so its two rows have no value.
 
@@ -109,7 +109,7 @@ The rail loop is a sampled bang-bang loop, so it has no phase margin to show. Af
 
 ### CPU per bench
 
-Measured in the sign-off run above (commit 0c1c936), with eight runs in parallel on eight cores, so each figure is the wall time of single-threaded runs under full load, taken from the times of the files in each run folder.
+Measured in the sign-off run of commit 0c1c936, with eight runs in parallel on eight cores, so each figure is the wall time of single-threaded runs under full load, taken from the times of the files in each run folder.
 
 | Bench | Runs, four corners | Simulated per run | Median per run | All runs |
 |---|---|---|---|---|
