@@ -131,7 +131,7 @@ The runs add up to about 295 CPU-minutes against the 240 of the budget. The spec
 On commit 8cbf344, which adds the longer rail runs (2 and 6 us), the lockout bench (sixteen runs) and the startup bench over four samples at 4.5 V, the spec check of signoff/ostler_gate.toml took 45 minutes and `.ci/run` 47.5 minutes (343 CPU-minutes); that run ended with an error of the startup post script on the forced-set runs, mended in the commit after it, so it did not reach signoff/power_stage.toml. On commit dc10e34 the whole `.ci/run` took 42.9 minutes (303 CPU-minutes, user and system time from `time`), the spec check 39.7 minutes, and it ended with SIGNOFF OPEN for ostler_gate and SIGNOFF PASS for power_stage.
 
 The dutystep bench, added after that run, simulates 10.95 us (fast range) and 38.2 us (low range) a run; its eight runs took 10.6 minutes on eight cores in a design run, 68 CPU-minutes in all (user time from `time`), which the sign-off adds to the figures above.
-On commit ee83b6d, which adds it, the whole `.ci/run` took 51.5 minutes (362 CPU-minutes, user and system time from `time`) and the spec check 48.9 minutes; it ended with SIGNOFF OPEN for ostler_gate (30 of 40 rows met, every failed row on the pending list) and SIGNOFF PASS for power_stage.
+On commit ee83b6d, which adds it, the whole `.ci/run` took 51.5 minutes (362 CPU-minutes, user and system time from `time`) and the spec check 48.9 minutes. On commit 2e95cd9, which mends the reference over mismatch, the whole `.ci/run` took 57.0 minutes (398 CPU-minutes) and the spec check 53.4 minutes; it ended with SIGNOFF OPEN for ostler_gate (33 of 40 items met, every failed row on the pending list, with the figures of the design run in the Results above) and SIGNOFF PASS for power_stage.
 
 ### Planted faults
 
